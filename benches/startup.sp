@@ -1,0 +1,16 @@
+fluxsd start-up from a supply ramp
+.include ../spice/fluxsd.spice
+.include fixture.spice
+
+* supply ramps from 0 in 2 us with the clock already running
+.param vdd=1.8 period=390.625n
+.param vin_cm=0.25 vin_diff=0.125 supply_start=0 ramp=2u
+
+.control
+save v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo)
+tran 1n 17.6u
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo)
+.endc
+.end

@@ -1,0 +1,1 @@
+"""fluxsd measurement library"""

@@ -1,0 +1,138 @@
+"""Bench post-processing"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import decode, margin, power, settle, startup, waves
+from .waves import MeasureError
+
+LOOPS = ("ota1", "ota2", "cmfb1", "cmfb2")
+
+
+def progress(message):
+    print(f"post: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def node(options, name):
+    return f"v({options.instance}.{name})" if options.instance else f"v({name})"
+
+
+def load(options, name, scale):
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set and --dir was not given")
+    data = waves.read(Path(folder) / name)
+    if data.scale != scale:
+        raise MeasureError(f"{data.path}: first column is {data.scale}, expected {scale}")
+    progress(f"read {data.path} ({len(data[scale])} points, {len(data)} vectors)")
+    return data
+
+
+def convert(options):
+    data = load(options, "convert.txt", "time")
+    edges, bits = decode.sample_bits(data, options.vdd)
+    progress(f"{len(bits)} bits sampled, {int((bits > 0).sum())} high")
+    decoded = decode.sinc2(bits, options.bits)
+    supply = power.average_power_uw(data.column("time"), data.column("v(vdd)"), data.column(options.current),
+                                    edges, options.power_cycles)
+    return [("dc_error_pct", decode.dc_error_pct(decoded, options.target)), ("decoded", decoded),
+            ("power_uw", supply), ("cycles", len(edges))]
+
+
+def settling(options):
+    data = load(options, "settle.txt", "time")
+    level = waves.half_supply(data, options.vdd)
+    duration, start, step = settle.worst_settling(
+        data.column("time"), data.column("v(clk)"), level, data.column(node(options, "x1p")), data.column(node(options, "x1n")),
+        skip=options.skip, tolerance=options.tolerance, floor=options.floor)
+    progress(f"slowest phase starts at {start * 1e9:.1f} ns with a step of {step * 1e3:.1f} mV")
+    return [("settle_ns", duration * 1e9)]
+
+
+def stability(options):
+    data = load(options, "stability.txt", "frequency")
+    results, failures = [], []
+    for loop in LOOPS:
+        try:
+            phase_margin, unity = margin.worst_margin(data.column("frequency"), data.column(f"re_{loop}"),
+                                                      data.column(f"im_{loop}"))
+        except MeasureError as error:
+            failures.append(f"{loop}: {error}")
+            continue
+        results += [(f"{loop}_pm_deg", phase_margin), (f"{loop}_ugf_mhz", unity / 1e6)]
+    if failures:
+        for name, value in results:
+            figure(name, value)
+        raise MeasureError("; ".join(failures))
+    return results
+
+
+def start(options):
+    data = load(options, "startup.txt", "time")
+    time = data.column("time")
+    begin = startup.ramp_end(time, data.column("v(vdd)"))
+    progress(f"supply ramp ends at {begin * 1e9:.1f} ns")
+    try:
+        reference = float(options.reference)
+    except ValueError:
+        reference = data.column(options.reference)
+    first = (data.column(node(options, "x1p")) + data.column(node(options, "x1n"))) / 2
+    second = (data.column(node(options, "x2p")) + data.column(node(options, "x2n"))) / 2
+    errors = startup.cycle_errors(time, data.column("v(clk)"), waves.half_supply(data, options.vdd),
+                                  first, second, reference, begin)
+    progress(f"{len(errors)} whole cycles after the ramp, last common-mode error {errors[-1] * 1e3:.1f} mV"
+             if len(errors) else "no whole cycle after the ramp")
+    return [("ready_cycles", startup.ready_cycles(errors, options.tolerance, options.hold))]
+
+
+def parser():
+    main_parser = argparse.ArgumentParser(prog="python3 -m fluxsd.post")
+    main_parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    main_parser.add_argument("--instance", default="", help="instance whose inner nodes are read, such as xdut")
+    main_parser.add_argument("--vdd", help="supply for the clock threshold when v(vdd) is not saved (default: SIGNOFF_VDD)")
+    commands = main_parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("convert", help="decode the bit stream and average the supply power")
+    command.add_argument("--target", type=float, default=0.25, help="input in full-scale units")
+    command.add_argument("--bits", type=int, default=256, help="sinc2 length")
+    command.add_argument("--power-cycles", type=int, default=256)
+    command.add_argument("--current", default="i(vdd)", help="supply source current vector")
+    command.set_defaults(run=convert)
+
+    command = commands.add_parser("settle", help="first integrator settling time")
+    command.add_argument("--skip", type=int, default=4, help="active phases ignored at the start")
+    command.add_argument("--tolerance", type=float, default=1e-3, help="fraction of the step")
+    command.add_argument("--floor", type=float, default=0.005, help="smallest step counted, in V")
+    command.set_defaults(run=settling)
+
+    command = commands.add_parser("stability", help="phase margins of the four loops")
+    command.set_defaults(run=stability)
+
+    command = commands.add_parser("startup", help="cycles until both common modes are ready")
+    command.add_argument("--reference", default="v(vcmo)", help="reference vector or level in V")
+    command.add_argument("--tolerance", type=float, default=0.025, help="in V")
+    command.add_argument("--hold", type=int, default=4, help="fewest good cycles at the end of the file")
+    command.set_defaults(run=start)
+    return main_parser
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        results = options.run(options)
+    except MeasureError as error:
+        print(f"post {options.command}: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        figure(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

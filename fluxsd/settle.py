@@ -1,0 +1,47 @@
+"""Integrator settling"""
+
+import numpy as np
+
+from .waves import MeasureError, crossings, window
+
+
+def active_phases(time, clock, level):
+    falls = crossings(time, clock, level, "falling")
+    rises = crossings(time, clock, level, "rising")
+    phases = []
+    for start in falls:
+        later = rises[rises > start]
+        if len(later):
+            phases.append((start, later[0]))
+    return phases
+
+
+def settling_time(time, signal, start, end, tolerance):
+    points, values = window(time, signal, start, end)
+    step = values[-1] - values[0]
+    band = tolerance * abs(step)
+
+    # find the last excursion outside the band
+    error = np.abs(values - values[-1])
+    outside = np.nonzero(error > band)[0]
+    last = outside[-1]
+
+    # interpolate where the error enters the band
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return points[last] + fraction * (points[last + 1] - points[last]) - start, step
+
+
+def worst_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-3, floor=0.005):
+    difference = positive - negative
+    phases = active_phases(time, clock, level)
+    if len(phases) <= skip:
+        raise MeasureError(f"{len(phases)} complete active phases, {skip} are skipped")
+
+    results = []
+    for start, end in phases[skip:]:
+        duration, step = settling_time(time, difference, start, end, tolerance)
+        if abs(step) >= floor:
+            results.append((duration, start, step))
+    if not results:
+        raise MeasureError(f"no active phase after the first {skip} has a step of {floor * 1e3:g} mV or more")
+    return max(results)

@@ -1,0 +1,1 @@
+"""SKY130 sizing tables"""

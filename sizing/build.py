@@ -1,0 +1,242 @@
+"""Sizing table builder"""
+
+import argparse
+import concurrent.futures
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from fluxsd import waves
+
+LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+COMMAND = "python3 -m sizing.build"
+
+CORNERS = {
+    "tt": ("tt", 1.8, 27),
+    "ss_cold": ("ss", 1.62, -40),
+    "ss_hot": ("ss", 1.62, 125),
+    "ff_hot": ("ff", 1.98, 125),
+}
+DEVICES = ("nfet_01v8", "pfet_01v8")
+LENGTHS = (0.15, 0.25, 0.5, 1, 2, 4)
+DRAIN_VOLTAGES = (0.1, 0.2, 0.4, 0.9)
+GATE_START, GATE_STOP, GATE_STEP = 0.2, 1.8, 0.025
+WIDTH = 5.0
+SWITCH_WIDTH, SWITCH_LENGTH = 1.0, 0.15
+SWITCH_LEVELS = (0.0, 0.25, 0.5)
+SWITCH_DROP = 0.01
+COLUMNS = ("l_um", "vds", "vgs", "id_per_um", "gm_id", "gm_gds", "ft_hz", "cgg_per_um", "vth")
+PARAMETERS = ("id", "gm", "gds", "cgg", "vth")
+
+
+def junctions(width):
+    return f"ad={0.29 * width:.4g} as={0.29 * width:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+
+
+def probe(index, device, parameter):
+    return f"@m.x{index}.msky130_fd_pr__{device}[{parameter}]"
+
+
+def sweep_deck(device, corner, output):
+    process, _, temperature = CORNERS[corner]
+    sign = 1 if device.startswith("n") else -1
+    lines = [f"* {device} gm/ID sweep, {corner}", f".lib {LIBRARY} {process}", f".temp {temperature}", ""]
+
+    # place one device per length and drain voltage
+    lines.append(f"vg g 0 {GATE_START}" if sign > 0 else f"vg 0 g {GATE_START}")
+    points = [(length, vds) for length in LENGTHS for vds in DRAIN_VOLTAGES]
+    for index, (length, vds) in enumerate(points):
+        lines.append(f"x{index} d{index} g 0 0 sky130_fd_pr__{device} w={WIDTH} l={length} {junctions(WIDTH)}")
+        lines.append(f"vd{index} d{index} 0 {sign * vds}")
+
+    vectors = " ".join(probe(index, device, parameter) for index in range(len(points)) for parameter in PARAMETERS)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        f"save {vectors}",
+        f"dc vg {GATE_START} {GATE_STOP} {GATE_STEP}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {output} {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", points
+
+
+def delay_deck(corner, output):
+    process, vdd, temperature = CORNERS[corner]
+    lines = [
+        f"* switch resistance and inverter FO4 delay, {corner}",
+        f".lib {LIBRARY} {process}",
+        f".include {CELLS}",
+        f".temp {temperature}",
+        "",
+        f"vdd vdd 0 {vdd}",
+    ]
+
+    # add switches
+    for index, level in enumerate(SWITCH_LEVELS):
+        lines.append(f"vs{index} s{index} 0 {level}")
+        lines.append(f"vd{index} d{index} 0 {level + SWITCH_DROP}")
+        lines.append(f"xn{index} d{index} vdd s{index} 0 sky130_fd_pr__nfet_01v8 "
+                     f"w={SWITCH_WIDTH} l={SWITCH_LENGTH} {junctions(SWITCH_WIDTH)}")
+    lines.append(f"vdp dp 0 {vdd - SWITCH_DROP}")
+    lines.append(f"xp dp 0 vdd vdd sky130_fd_pr__pfet_01v8 w={SWITCH_WIDTH} l={SWITCH_LENGTH} {junctions(SWITCH_WIDTH)}")
+
+    # build an inverter chain with a fanout of four at every stage
+    lines += ["", f"vin in 0 pulse(0 {vdd} 0.5n 50p 50p 1.5n 4n)"]
+    lines.append("xs0 in 0 0 vdd vdd a sky130_fd_sc_hd__inv_1")
+    lines.append("xs1 a 0 0 vdd vdd n1 sky130_fd_sc_hd__inv_1")
+    for index in range(3):
+        lines.append(f"xda{index} a 0 0 vdd vdd da{index} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xdb{index} n1 0 0 vdd vdd db{index} sky130_fd_sc_hd__inv_1")
+    lines.append("xdut n1 0 0 vdd vdd n2 sky130_fd_sc_hd__inv_1")
+    for load in range(4):
+        lines.append(f"xl{load} n2 0 0 vdd vdd l{load} sky130_fd_sc_hd__inv_1")
+        for index in range(4):
+            lines.append(f"xm{load}{index} l{load} 0 0 vdd vdd m{load}{index} sky130_fd_sc_hd__inv_1")
+
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for index in range(len(SWITCH_LEVELS)):
+        lines.append(f"let ron_nfet_{index} = {SWITCH_DROP} / abs(i(vd{index}))")
+        lines.append(f"print ron_nfet_{index}")
+    lines += [
+        f"let ron_pfet = {SWITCH_DROP} / abs(i(vdp))",
+        "print ron_pfet",
+        "save v(n1) v(n2)",
+        "tran 1p 4n 0 1p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {output} v(n1) v(n2)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, work):
+    log = deck.with_suffix(".log")
+    print(f"running {deck.name}", file=sys.stderr, flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {deck} (see {log})")
+    return log.read_text(errors="replace")
+
+
+def header(title):
+    return f"# generated by {COMMAND}, do not edit\n# {title}\n"
+
+
+def sweep_table(device, corner, work, out):
+    output = work / f"{device}_{corner}.txt"
+    deck_text, points = sweep_deck(device, corner, output)
+    deck = work / f"{device}_{corner}.sp"
+    deck.write_text(deck_text)
+    run(deck, work)
+
+    data = waves.read(output)
+    vgs = np.abs(data.column("v-sweep"))
+    rows = []
+    for index, (length, vds) in enumerate(points):
+        value = {parameter: np.abs(data.column(probe(index, device, parameter))) for parameter in PARAMETERS}
+        if np.any(value["id"] <= 0) or np.any(value["gds"] <= 0) or np.any(value["cgg"] <= 0):
+            raise RuntimeError(f"{output}: non-positive id, gds or cgg at L={length} vds={vds}")
+        gm_id = value["gm"] / value["id"]
+        gm_gds = value["gm"] / value["gds"]
+        ft = value["gm"] / (2 * np.pi * value["cgg"])
+        for point in range(len(vgs)):
+            rows.append((length, vds, round(vgs[point], 4), value["id"][point] / WIDTH, gm_id[point],
+                         gm_gds[point], ft[point], value["cgg"][point] / WIDTH, value["vth"][point]))
+
+    # write table
+    process, vdd, temperature = CORNERS[corner]
+    path = out / f"{device}_{corner}.csv"
+    with open(path, "w") as handle:
+        handle.write(header(f"sky130_fd_pr__{device}, {process} models, {temperature} C, W = {WIDTH:g} um, "
+                            "bulk at source, magnitudes, SI units per um of width"))
+        handle.write(",".join(COLUMNS) + "\n")
+        for row in rows:
+            handle.write(f"{row[0]:g},{row[1]:g},{row[2]:.4f}," + ",".join(f"{value:.6g}" for value in row[3:]) + "\n")
+    print(f"wrote {path}", file=sys.stderr, flush=True)
+
+
+def delay_table(corner, work, out):
+    process, vdd, temperature = CORNERS[corner]
+    output = work / f"delay_{corner}.txt"
+    deck = work / f"delay_{corner}.sp"
+    deck.write_text(delay_deck(corner, output))
+    log = run(deck, work)
+
+    # read switch resistances from the log
+    found = dict(re.findall(r"^(ron_\w+)\s*=\s*(\S+)", log, flags=re.MULTILINE))
+    names = [f"ron_nfet_{index}" for index in range(len(SWITCH_LEVELS))] + ["ron_pfet"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"{deck}: no value printed for {', '.join(missing)}")
+    resistance = [float(found[name]) for name in names]
+
+    # measure inverter delays at half supply
+    data = waves.read(output)
+    time, before, after = data.column("time"), data.column("v(n1)"), data.column("v(n2)")
+    delays = {}
+    for edge, direction, opposite in (("tphl", "rising", "falling"), ("tplh", "falling", "rising")):
+        start = waves.crossings(time, before, vdd / 2, direction)
+        end = waves.crossings(time, after, vdd / 2, opposite)
+        if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
+            raise RuntimeError(f"{output}: expected one {edge} edge pair, found {len(start)} and {len(end)}")
+        delays[edge] = (end[0] - start[0]) * 1e12
+
+    # write table
+    path = out / f"delay_{corner}.csv"
+    with open(path, "w") as handle:
+        handle.write(header(f"{process} models, {vdd} V, {temperature} C, switches W = {SWITCH_WIDTH:g} um "
+                            f"L = {SWITCH_LENGTH:g} um with {SWITCH_DROP * 1000:g} mV across, NMOS bulk at 0"))
+        handle.write("item,level_v,value,unit\n")
+        for level, value in zip(SWITCH_LEVELS, resistance):
+            handle.write(f"ron_nfet,{level:g},{value:.5g},ohm\n")
+        handle.write(f"ron_pfet,{vdd:g},{resistance[-1]:.5g},ohm\n")
+        handle.write(f"inv_1_fo4_tphl,{vdd:g},{delays['tphl']:.4g},ps\n")
+        handle.write(f"inv_1_fo4_tplh,{vdd:g},{delays['tplh']:.4g},ps\n")
+        handle.write(f"inv_1_fo4,{vdd:g},{(delays['tphl'] + delays['tplh']) / 2:.4g},ps\n")
+    print(f"wrote {path}", file=sys.stderr, flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--out", type=Path, default=Path(__file__).parent / "tables")
+    parser.add_argument("--work", type=Path, help="folder for decks and raw output (default: a new temporary folder)")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="build only this corner (repeatable)")
+    parser.add_argument("--jobs", type=int, default=2)
+    options = parser.parse_args(argv)
+
+    work = options.work or Path(tempfile.mkdtemp(prefix="sizing_"))
+    work.mkdir(parents=True, exist_ok=True)
+    options.out.mkdir(parents=True, exist_ok=True)
+    corners = options.corner or list(CORNERS)
+    print(f"decks and logs in {work}", file=sys.stderr, flush=True)
+
+    # run every sweep, two ngspice processes at a time
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(options.jobs, 2))) as pool:
+        jobs = [pool.submit(sweep_table, device, corner, work, options.out) for corner in corners for device in DEVICES]
+        jobs += [pool.submit(delay_table, corner, work, options.out) for corner in corners]
+        failures = [str(job.exception()) for job in jobs if job.exception()]
+    for failure in failures:
+        print(f"error: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

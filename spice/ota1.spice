@@ -1,0 +1,89 @@
+* Switched folded-cascode OTA for the first integrator
+
+.subckt ota1 vdd vss inp inn outp outn vsense vcm en enb vbp1 vbpc1 vbnc1 vbn1
+
+* header and footer switches, on while en is high
+xhead vddo enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84 * drop under 30 mV at 130 uA, ss_cold
+xfoot nfoot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60 * drop under 20 mV at 120 uA
+
+* tail, 10 bias units of 5 uA
+xtail_1 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_2 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_3 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_4 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_5 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_6 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_7 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_8 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_9 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtail_10 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* input pair in its own well, tied to the common source
+xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108 * gm/ID 16 at 25 uA, pfet tt
+xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108
+
+* NMOS folding sinks, 11 bias units each
+xsink1_1 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 * gm/ID 14 at 5 uA a unit, nfet tt
+xsink1_2 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_3 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_4 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_5 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_6 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_7 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_8 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_9 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_10 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_11 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_1 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_2 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_3 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_4 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_5 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_6 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_7 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_8 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_9 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_10 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_11 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* NMOS cascodes
+xcn1 outn vbnc1 foldn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=4.4 pd=46 ps=36
+xcn2 outp vbnc1 foldp vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=4.4 pd=46 ps=36
+
+* PMOS loads, 5 bias units each, and cascodes
+xtop1_1 topn vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop1_2 topn vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop1_3 topn vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop1_4 topn vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop1_5 topn vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop2_1 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop2_2 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop2_3 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop2_4 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xtop2_5 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcp1 outn vbpc1 topn vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.8 as=3.6 pd=40 ps=30
+xcp2 outp vbpc1 topp vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.8 as=3.6 pd=40 ps=30
+
+* common-mode pair, 6 bias units, wide enough to absorb the sink and load mismatch
+xcmt_1 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_2 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_3 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_4 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_5 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_6 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcm1 foldn vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcm2 foldp vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* wire estimates
+cw1 outp vss 20f
+cw2 outn vss 20f
+cw3 foldp vss 10f
+cw4 foldn vss 10f
+cw5 inp vss 10f
+cw6 inn vss 10f
+cw7 vddo vss 30f
+cw8 tail vss 10f
+
+.ends ota1

@@ -1,0 +1,96 @@
+* One-bit quantizer
+
+.subckt quantizer_inv in out vdd vss wn=0.42 wp=0.84
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends quantizer_inv
+
+.subckt quantizer_nor2 a b out vdd vss wn=0.42 wp=1.26
+xna out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends quantizer_nor2
+
+.subckt quantizer_nand2 a b out vdd vss wn=0.84 wp=0.84
+xna out a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends quantizer_nand2
+
+.subckt quantizer_aoi22 a1 a2 b1 b2 out vdd vss wn=0.84 wp=1.68
+xna1 out a1 mida vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xna2 mida a2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb1 out b1 midb vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xnb2 midb b2 vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xpa1 midp a1 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpa2 midp a2 vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb1 out b1 midp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+xpb2 out b2 midp vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends quantizer_aoi22
+
+.subckt quantizer vdd vss x2p x2n vcmo vcm p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready
+
+* level-shift capacitors, comparator side on the top plate
+xcp gp tp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcn gn tn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* track switches
+xtp x2p p1 tp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xtn x2n p1 tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* reset switches, closed once the bit is held
+xrp tp rst vcmo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrn tn rst vcmo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrgp gp rst vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrgn gn rst vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* StrongARM, evaluates while lat is low
+xtail tail lat vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinp sa gp tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinn sb gn tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpa outa outb sa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpb outb outa sb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcna outa outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcnb outb outa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzsa sa lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzsb sb lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzoa outa lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzob outb lat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Give the first buffer a high threshold so that the common-mode rise of
+* both outputs, or a metastable pair, does not set or reset the latch.
+xba outa resetb vdd vss quantizer_inv wn=0.42 wp=2
+xbb outb setb vdd vss quantizer_inv wn=0.42 wp=2
+xbc resetb reset vdd vss quantizer_inv
+xbd setb set vdd vss quantizer_inv
+
+* SR latch, both outputs low while set and reset are both high
+xla reset qb q vdd vss quantizer_nor2
+xlb set q qb vdd vss quantizer_nor2
+
+* output buffers
+xoa q qi vdd vss quantizer_inv
+xob qi bit vdd vss quantizer_inv wn=1 wp=2
+xoc qb qbi vdd vss quantizer_inv
+xod qbi bitb vdd vss quantizer_inv wn=1 wp=2
+
+* Report ready only once the held bit agrees with the decision, so the DAC
+* never sees the old bit together with ready.
+xra set bit reset bitb readyb vdd vss quantizer_aoi22
+xrb readyb ready vdd vss quantizer_inv wn=0.84 wp=1.68
+
+* level-shift reset, phase 2 after the decision
+xsa p2 ready rstb vdd vss quantizer_nand2
+xsb rstb rst vdd vss quantizer_inv
+
+* wire estimates
+cw1 gp vss 2f
+cw2 gn vss 2f
+cw3 tp vss 3f
+cw4 tn vss 3f
+cw5 bit vss 5f
+cw6 bitb vss 5f
+
+.ends quantizer
