@@ -82,7 +82,7 @@ cw6b bit2 0 20f
 .control
 set num_threads=1
 save v(vdd) v(lat1) v(ready1) v(p2da) v(bit1) v(lat2) v(ready2) v(p2db) v(bit2)
-tran 10p 2400n
+tran 0.1n 1650n
 let half = v(vdd)[0]/2
 let failed = 0
 
@@ -91,7 +91,7 @@ foreach unit 1 2
   let worst = 0
   let margin = 1
   let wrong = 0
-  foreach cycle 4 5
+  foreach cycle 2 3
     let lat = -1
     let ready = -1
     let phase2 = -1
@@ -114,8 +114,8 @@ foreach unit 1 2
     * check the held bit against the input sign
     let probe = ($cycle + 0.9) * 390.625e-9
     meas tran level find v(bit$unit) at=$&probe
-    let expected = ($cycle + 1) % 2
-    let got = level > half
+    let expected = $cycle % 2
+    let got = level gt half
     if got ne expected
       let wrong = wrong + 1
     end

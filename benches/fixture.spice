@@ -33,19 +33,29 @@ rinp inp_src inp 500
 vinn inn_src 0 {vin_cm-vin_diff/2}
 rinn inn_src inn 500
 
-* trim pins at mid-scale codes through 1 kohm
-vone one 0 {vdd}
-rofs5 one ofs5 1k
-rofs4 0 ofs4 1k
-rofs3 0 ofs3 1k
-rofs2 0 ofs2 1k
-rofs1 0 ofs1 1k
-rofs0 0 ofs0 1k
-rgain4 one gain4 1k
-rgain3 0 gain3 1k
-rgain2 0 gain2 1k
-rgain1 0 gain1 1k
-rgain0 0 gain0 1k
+* trim pins through 1 kohm, codes as bits (mid-scale unless a run sets them)
+vofs5 ofs5_src 0 {vdd*ofs_5}
+rofs5 ofs5_src ofs5 1k
+vofs4 ofs4_src 0 {vdd*ofs_4}
+rofs4 ofs4_src ofs4 1k
+vofs3 ofs3_src 0 {vdd*ofs_3}
+rofs3 ofs3_src ofs3 1k
+vofs2 ofs2_src 0 {vdd*ofs_2}
+rofs2 ofs2_src ofs2 1k
+vofs1 ofs1_src 0 {vdd*ofs_1}
+rofs1 ofs1_src ofs1 1k
+vofs0 ofs0_src 0 {vdd*ofs_0}
+rofs0 ofs0_src ofs0 1k
+vgain4 gain4_src 0 {vdd*gain_4}
+rgain4 gain4_src gain4 1k
+vgain3 gain3_src 0 {vdd*gain_3}
+rgain3 gain3_src gain3 1k
+vgain2 gain2_src 0 {vdd*gain_2}
+rgain2 gain2_src gain2 1k
+vgain1 gain1_src 0 {vdd*gain_1}
+rgain1 gain1_src gain1 1k
+vgain0 gain0_src 0 {vdd*gain_0}
+rgain0 gain0_src gain0 1k
 
 * bit pin into the decimator's input and its wire
 cbit bit 0 20f

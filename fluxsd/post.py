@@ -1,6 +1,7 @@
 """Bench post-processing"""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -65,7 +66,9 @@ def stability(options):
         except MeasureError as error:
             failures.append(f"{loop}: {error}")
             continue
-        results += [(f"{loop}_pm_deg", phase_margin), (f"{loop}_ugf_mhz", unity / 1e6)]
+        low = abs(complex(data.column(f"re_{loop}")[0], data.column(f"im_{loop}")[0]))
+        results += [(f"{loop}_pm_deg", phase_margin), (f"{loop}_ugf_mhz", unity / 1e6),
+                    (f"{loop}_dc_gain_db", 20 * math.log10(low))]
     if failures:
         for name, value in results:
             figure(name, value)

@@ -21,7 +21,9 @@ xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends clockgen_nand3
 
-* Long-channel stages set the non-overlap gap with little switching charge.
+* Set the non-overlap gap with long-channel stages, which cost little
+* switching charge. L lies between the table rows (12 uA/um at L=1 and
+* 7.4 uA/um at L=2, nfet tt) and was trimmed for 4.3 ns at ff_hot.
 .subckt clockgen_gap in out vdd vss
 x1 in d1 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
 x2 d1 d2 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
@@ -41,39 +43,39 @@ xnor2 clki hold1 go2 vdd vss clockgen_nor2 wn=0.84 wp=3.36
 
 * phase 1 drivers
 xa1 go1 n1 vdd vss clockgen_inv wn=1 wp=2
-xp1 n1 p1 vdd vss clockgen_inv wn=4 wp=8
+xp1 n1 p1 vdd vss clockgen_inv wn=4 wp=8 $ fanout 15 into 30 um and 100 fF, FO4 0.13 ns at ss_cold
 xp1b p1 p1b vdd vss clockgen_inv wn=0.42 wp=0.84
-xd1a n1 m1 vdd vss clockgen_inv wn=0.42 wp=0.84
+xd1a n1 m1 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1 $ 12 uA/um at L=1, nfet tt, for 0.3 ns of lag
 xd1b m1 k1 vdd vss clockgen_inv wn=1 wp=2
-xp1d k1 p1d vdd vss clockgen_inv wn=4 wp=8
+xp1d k1 p1d vdd vss clockgen_inv wn=4 wp=8 $ fanout 15 into 30 um and 100 fF, FO4 0.13 ns at ss_cold
 xp1db p1d p1db vdd vss clockgen_inv wn=0.42 wp=0.84
 
 * phase 2 drivers
 xa2 go2 n2 vdd vss clockgen_inv wn=1 wp=2
-xp2 n2 p2 vdd vss clockgen_inv wn=4 wp=8
+xp2 n2 p2 vdd vss clockgen_inv wn=4 wp=8 $ fanout 15 into 30 um and 100 fF, FO4 0.13 ns at ss_cold
 xp2b p2 p2b vdd vss clockgen_inv wn=0.42 wp=0.84
-xd2a n2 m2 vdd vss clockgen_inv wn=0.42 wp=0.84
+xd2a n2 m2 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1 $ 12 uA/um at L=1, nfet tt, for 0.3 ns of lag
 xd2b m2 k2 vdd vss clockgen_inv wn=1.5 wp=3
-xp2d k2 p2d vdd vss clockgen_inv wn=6 wp=12
-xp2db p2d p2db vdd vss clockgen_inv wn=3 wp=6
+xp2d k2 p2d vdd vss clockgen_inv wn=6 wp=12 $ fanout 15 into 70 um and 100 fF, FO4 0.13 ns at ss_cold
+xp2db p2d p2db vdd vss clockgen_inv wn=3 wp=6 $ 40 um PMOS header and 100 fF
 
 * gap delays
 xg1 p1d hold1 vdd vss clockgen_gap
 xg2 p2d hold2 vdd vss clockgen_gap
 
-* comparator trigger, low to evaluate
+* comparator trigger, low while it evaluates
 xl1 p1d l1 vdd vss clockgen_inv wn=0.42 wp=0.84
 xl2 l1 lat vdd vss clockgen_inv wn=0.84 wp=1.68
 
 * DAC1 gating
 xf1 p2d ready bit fbpb vdd vss clockgen_nand3
-xf2 fbpb fbp vdd vss clockgen_inv wn=2 wp=4
+xf2 fbpb fbp vdd vss clockgen_inv wn=2 wp=4 $ fanout 10 into 20 um
 xf3 p2d ready bitb fbnb vdd vss clockgen_nand3
-xf4 fbnb fbn vdd vss clockgen_inv wn=2 wp=4
+xf4 fbnb fbn vdd vss clockgen_inv wn=2 wp=4 $ fanout 10 into 20 um
 
 * DAC2 gating
-xe1 k1 bitb d2p vdd vss clockgen_nor2 wn=0.84 wp=3.36
-xe2 k1 bit d2n vdd vss clockgen_nor2 wn=0.84 wp=3.36
+xe1 k1 bitb d2p vdd vss clockgen_nor2 wn=0.84 wp=3.36 $ 5 um of switch gate
+xe2 k1 bit d2n vdd vss clockgen_nor2 wn=0.84 wp=3.36 $ 5 um of switch gate
 
 * wire estimates
 cw1 go1 vss 2f

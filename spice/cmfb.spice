@@ -3,8 +3,8 @@
 .subckt cmfb outp outn vsense vcmo vcm ps pr vss
 
 * sense capacitors, 100 fF each
-xcsp outp vsense sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-xcsn outn vsense sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsp vsense outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcsn vsense outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
 * refresh capacitors, charged to vcmo - vcm in pr
 xcrp tp bp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9

@@ -2,7 +2,7 @@
 
 .subckt integrator2 vdd vss x1p x1n x2p x2n vrefp vrefn vcm vcmo p1 p1d p2 p2d d2p d2n vbn2 vbp2
 
-* sampling capacitors, left plates on the first integrator outputs
+* sample the first integrator
 xcsp1 csp x1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcsp2 csp x1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcsp3 csp x1p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -14,7 +14,7 @@ xcsn3 csn x1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcsn4 csn x1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcsn5 csn x1n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* integrating capacitors
+* hold the integral
 xcip1 sump x2p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcip2 sump x2p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcip3 sump x2p sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -36,34 +36,36 @@ xcin8 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcin9 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcin10 sumn x2n sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* feedback capacitors
+* feed back the bit
 xcdp cdrp cdlp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 xcdn cdrn cdln sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 
-* sampling plate switches
-xmssp csp p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens on the plain phase for bottom-plate sampling
+* switch the sampling plates
+xmssp csp p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm at 0.25 V, ss_cold delay table
 xmssn csn p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmsdp csp p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsdp csp p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm at 0.25 V, ss_cold delay table
 xmsdn csn p1 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feedback left plates
-xmdcp cdlp p2d vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* steer the feedback left plates
+xmdcp cdlp p2d vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm at 0.25 V, ss_cold delay table
 xmdcn cdln p2d vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdhp cdlp d2p vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdhn cdln d2p vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdhp cdlp d2p vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.6 kohm at 0.5 V, ss_cold delay table
+xmdhn cdln d2p vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.84 kohm at 0 V, ss_cold delay table
 xmdlp cdlp d2n vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdln cdln d2n vrefp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feedback right plates
-xmdrp cdrp p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* switch the feedback right plates
+xmdrp cdrp p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm at 0.25 V, ss_cold delay table
 xmdrn cdrn p2 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdsp cdrp p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdsp cdrp p1 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.2 kohm at 0.25 V, ss_cold delay table
 xmdsn cdrn p1 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplifier, inverting input on sump
+* The sump side goes to the inverting input (inn), so x2p rises with x1p.
+* p1d is unused because the clock generator gates it into d2p and d2n.
 xota vdd vss sumn sump x2p x2n vsense vcm vbn2 vbp2 ota2
 
-* common-mode sense, shared in phase 2 and refreshed in phase 1
+* Refresh in phase 1 and share in phase 2, which keeps the refresh capacitors off
+* the outputs while OTA2 settles.
 xcmfb x2p x2n vsense vcmo vcm p2 p1 vss cmfb
 
 * wire estimates

@@ -3,8 +3,8 @@
 .subckt ota1 vdd vss inp inn outp outn vsense vcm en enb vbp1 vbpc1 vbnc1 vbn1
 
 * header and footer switches, on while en is high
-xhead vddo enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84 * drop under 30 mV at 130 uA, ss_cold
-xfoot nfoot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60 * drop under 20 mV at 120 uA
+xhead vddo enb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84 $ drop under 30 mV at 130 uA, ss_cold
+xfoot nfoot en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60 $ drop under 20 mV at 120 uA
 
 * tail, 10 bias units of 5 uA
 xtail_1 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -19,11 +19,11 @@ xtail_9 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 xtail_10 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * input pair in its own well, tied to the common source
-xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108 * gm/ID 16 at 25 uA, pfet tt
+xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108 $ gm/ID 16 at 25 uA, pfet tt
 xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108
 
 * NMOS folding sinks, 11 bias units each
-xsink1_1 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 * gm/ID 14 at 5 uA a unit, nfet tt
+xsink1_1 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 5 uA a unit, nfet tt
 xsink1_2 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink1_3 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink1_4 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6

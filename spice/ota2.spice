@@ -35,8 +35,8 @@ xmloadp firstp vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 xmloadn firstn vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
 
 * sink the steered half
-xmtrimp firstp cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
-xmtrimn firstn cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
+xmsteerp firstp cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
+xmsteern firstn cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
 
 * feed the sense pair
 xmcmtail1 cmtail vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13 at L=1, pfet tt

@@ -74,6 +74,7 @@ def test_stability(tmp_path):
         unity, phase_margin = exact(1000, 10e3, second)
         assert values[f"{loop}_pm_deg"] == pytest.approx(phase_margin, abs=0.5)
         assert values[f"{loop}_ugf_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+        assert values[f"{loop}_dc_gain_db"] == pytest.approx(60, abs=0.1)
 
 
 def test_stability_one_loop_fails(tmp_path):
