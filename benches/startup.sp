@@ -11,10 +11,10 @@ fluxsd start-up from a supply ramp
 .param gain_4=1 gain_3=0 gain_2=0 gain_1=0 gain_0=0
 
 .control
-save v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo)
+save v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(xdut.sump) v(xdut.sumn)
 tran 1n 17.6u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo)
+wrdata startup.txt v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(xdut.sump) v(xdut.sumn)
 .endc
 .end

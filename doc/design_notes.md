@@ -1,0 +1,39 @@
+# Design notes
+
+Each entry is a failure met while building the first cut, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named.
+
+## Inline comments after device parameters
+
+The sign-off command refused `bias` ("no .subckt header") because device lines carried comments introduced by ` * `, which SPICE does not treat as a comment. ngspice happened to ignore them. Inline comments now use ` $ `.
+
+## Folding sinks stronger than their bias unit
+
+OTA1's output common mode sat at 0.10 V in a static operating point with the common-mode pair at the end of its range. The sinks were drawn as one multi-finger device (w=60, nf=12) against a single-finger 5/1 reference, and the kit's width-dependent threshold shift made each finger carry 5% more than the reference (the PMOS loads 5% less). Every current-source device of OTA1 is now a repeated single-finger 5/1 unit, as in the bias block.
+
+## Header drop in the PMOS references
+
+OTA1's PMOS sources hang below a 60/0.15 header that drops about 6 mV, which at a gm/ID of 10 is a 6% current error against references tied to vdd. Each PMOS unit in the bias block now sits below its own replica header sized for the same drop at 5 uA.
+
+## Common-mode correction range of OTA1
+
+With a 20 uA common-mode tail, the pair could move each folding node by only 5 uA, less than the systematic sink and load error at some corners. The tail is now 30 uA (six units) and the loads five units, keeping OTA1 at 130 uA.
+
+## Summing-node common mode after power-up
+
+The summing nodes have no DC path. Cs1's right plates are shorted to each other in phase 1, so only the common-mode capacitors return the summing-node common mode to vcm. With Cs1/8 they correct about 2% of the error per cycle, a time constant of about 50 cycles. After power-up, Ci1 is uncharged, so the summing nodes start near vcmo (0.5 V), where OTA1's PMOS pair has no headroom at ss_cold. In the first transient the operating point put the summing nodes at -0.49 V: the phase-2 switches on those nodes then conducted with their gates at 0 V, and the integrator gained 0.05 V a cycle instead of 0.125 V. The common-mode capacitors are now Cs1/4 (one 375 fF unit per side), which corrects about 4% a cycle. Their sampled noise rises from 12% to 25% of Cs1's kT/C power. This is a change to the architecture and is entered in the design review table.
+
+## Quantizer kickback and latch set by the common-mode rise
+
+Both plates of the level-shift capacitors float once phase 1 ends, so the comparator gates had only a few fF to ground and kickback moved them by about 0.25 V, which flipped decisions on a 1 mV input. A 100 fF MIM capacitor now holds each gate (the signal is halved). The StrongARM outputs rise together to about 0.8 V before they regenerate, which could set the SR latch. The first buffers use an L=1 NMOS so they switch well above that.
+
+## Gap delay across corners
+
+Delay lines made of short devices loaded by MIM capacitors spread by a factor of 2.9 between ss_cold and ff_hot. Long-channel inverters spread by 1.7, so the non-overlap delay uses them. Holding 4 ns of gap at ff_hot puts the clk pin to p2d delay at 9.4 ns at ss_cold, which the first integrator's settling budget must absorb.
+
+## Second integrator bench operating point
+
+The loop-gain bench for OTA2 latched with both outputs at vdd at ss_cold, because its DC paths also admit that state. The bench seeds the operating point with `.nodeset`. Its combining step also depended on ngspice's default plot names, which shift when decks are merged, so each AC plot is now captured by name.
+
+## Bench bug that wrote into the project
+
+In an ngspice `.control` block `>` redirects output, so `let got = level > half` wrote an empty file named `half` into `benches/`. The decks use `gt`.
