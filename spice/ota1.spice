@@ -73,8 +73,8 @@ xcmt_5 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 xcmt_6 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcm1 foldn vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcm2 foldp vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.4 as=4.4 pd=30.6 ps=30.6
-xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=15 l=0.5 ad=4.4 as=4.4 pd=30.6 ps=30.6
+xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.8 as=3.8 pd=26.6 ps=26.6
+xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.8 as=3.8 pd=26.6 ps=26.6
 
 * Gate-charge dummies. Each turns on as OTA1 turns off and hands the bias line the
 * channel charge that the current sources take back, so the lines barely move at the edges.
