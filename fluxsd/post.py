@@ -49,10 +49,14 @@ def convert(options):
 def settling(options):
     data = load(options, "settle.txt", "time")
     level = waves.half_supply(data, options.vdd)
-    duration, start, step = settle.worst_settling(
-        data.column("time"), data.column("v(clk)"), level, data.column(node(options, "x1p")), data.column(node(options, "x1n")),
-        skip=options.skip, tolerance=options.tolerance, floor=options.floor)
-    progress(f"slowest phase starts at {start * 1e9:.1f} ns with a step of {step * 1e3:.1f} mV")
+    arguments = (data.column("time"), data.column("v(clk)"), level,
+                 data.column(node(options, "x1p")), data.column(node(options, "x1n")))
+    duration, start, step = settle.largest_step_settling(*arguments, skip=options.skip, tolerance=options.tolerance)
+    progress(f"largest step {step * 1e3:.1f} mV in the phase at {start * 1e9:.1f} ns settles in {duration * 1e9:.1f} ns")
+    slowest, start, step = settle.worst_settling(*arguments, skip=options.skip, tolerance=options.tolerance,
+                                                 floor=options.floor)
+    progress(f"for information: slowest phase, at {start * 1e9:.1f} ns with a step of {step * 1e3:.1f} mV, "
+             f"takes {slowest * 1e9:.1f} ns")
     return [("settle_ns", duration * 1e9)]
 
 

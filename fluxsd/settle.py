@@ -45,3 +45,17 @@ def worst_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-
     if not results:
         raise MeasureError(f"no active phase after the first {skip} has a step of {floor * 1e3:g} mV or more")
     return max(results)
+
+
+def largest_step_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-3):
+    """Settling of the active phase with the largest step, as the specification times it."""
+    difference = positive - negative
+    phases = active_phases(time, clock, level)
+    if len(phases) <= skip:
+        raise MeasureError(f"{len(phases)} complete active phases, {skip} are skipped")
+
+    results = [(abs(step), duration, start, step)
+               for start, end in phases[skip:]
+               for duration, step in [settling_time(time, difference, start, end, tolerance)]]
+    _, duration, start, step = max(results)
+    return duration, start, step

@@ -75,3 +75,29 @@ def test_small_steps_ignored():
 def test_too_few_phases_fails():
     with pytest.raises(waves.MeasureError, match="skipped"):
         measure([(0.2, 10e-9)] * 4)
+
+
+@pytest.mark.parametrize("order", ["large last", "large first"])
+def test_largest_step_is_timed(order):
+    small, large = (0.05, 20e-9), (0.3, 11e-9)
+    phases = [small] * 5 + ([small, large] if order == "large last" else [large, small]) + [small]
+    time, clk, positive, negative = integrator(phases)
+    duration, start, step = settle.largest_step_settling(time, clk, VDD / 2, positive, negative)
+    print(f"{order}: largest step {step * 1e3:.0f} mV settles in {duration * 1e9:.2f} ns")
+    assert step == pytest.approx(0.3, rel=0.01)
+    assert duration == pytest.approx(math.log(1000) * 11e-9, rel=0.01)
+    assert start == pytest.approx((phases.index(large) + 0.5) * PERIOD + 0.5e-9, abs=0.2e-9)
+
+
+def test_largest_negative_step():
+    phases = [(0.1, 10e-9)] * 6 + [(-0.25, 14e-9)] + [(0.1, 10e-9)]
+    time, clk, positive, negative = integrator(phases)
+    duration, _, step = settle.largest_step_settling(time, clk, VDD / 2, positive, negative)
+    assert step == pytest.approx(-0.25, rel=0.01)
+    assert duration == pytest.approx(math.log(1000) * 14e-9, rel=0.01)
+
+
+def test_largest_step_too_few_phases_fails():
+    time, clk, positive, negative = integrator([(0.2, 10e-9)] * 3)
+    with pytest.raises(waves.MeasureError, match="skipped"):
+        settle.largest_step_settling(time, clk, VDD / 2, positive, negative)
