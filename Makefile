@@ -4,7 +4,7 @@ CONFIG := signoff/fluxsd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := convert settle stability startup decision edges
+BENCHES := convert settle stability startup decision edges int2_block
 
 .PHONY: setup test signoff tables $(BENCHES) review trim
 

@@ -5,22 +5,37 @@
 * master diode for the 5 uA bench current
 xmaster ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* PMOS unit line, wide-swing so its drain sits where OTA1's loads sit
-xna vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpa pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xhead vddr vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same drop as OTA1's header
-xpac vbp1 vbpc1 pa vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* PMOS unit line, four units wide so the line recovers within about 45 ns of each edge and
+* its mismatch is averaged; wide-swing, so its drains sit where OTA1's loads sit
+xna1 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna2 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna3 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna4 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpa1 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpa2 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpa3 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpa4 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xhead vddr vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20 $ same drop as OTA1's header at 20 uA
+xpac vbp1 vbpc1 pa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
 
 * PMOS cascode line
 xnb vbpc1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpb vbpc1 vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ VSG of the cascode plus 0.25 V
 
-* NMOS sink line, wide-swing, with a replica footer
-xpc vbn1 vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xheadc vddc vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xncc vbn1 vbnc1 nd vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnd nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnfoot nfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9 ps=3.9 $ same drop as OTA1's footer
+* NMOS sink line, four units, wide-swing, with a replica footer; the PMOS feed is cascoded
+* so that its drain sits where the reference's does
+xpc1 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpc2 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpc3 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpc4 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xheadc vddc vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20
+xpcc vbn1 vbpc1 pc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
+xncc vbn1 vbnc1 nd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
+xnd1 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnd2 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnd3 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnd4 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnfoot nfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=1.9 as=1.9 pd=14 ps=14 $ same drop as OTA1's footer at 20 uA
 
 * NMOS cascode line
 xpd vbnc1 vbp1 vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6

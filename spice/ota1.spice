@@ -22,7 +22,7 @@ xtail_10 tail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108 $ gm/ID 16 at 25 uA, pfet tt
 xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=13.1 pd=96 ps=108
 
-* NMOS folding sinks, 11 bias units each
+* NMOS folding sinks, 12 bias units each
 xsink1_1 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 5 uA a unit, nfet tt
 xsink1_2 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink1_3 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -34,6 +34,7 @@ xsink1_8 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 xsink1_9 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink1_10 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink1_11 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink1_12 foldn vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink2_1 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink2_2 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink2_3 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -45,6 +46,7 @@ xsink2_8 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd
 xsink2_9 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink2_10 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xsink2_11 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xsink2_12 foldp vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * NMOS cascodes
 xcn1 outn vbnc1 foldn vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=3 ad=5.8 as=4.4 pd=46 ps=36
@@ -64,23 +66,26 @@ xtop2_5 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 xcp1 outn vbpc1 topn vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.8 as=3.6 pd=40 ps=30
 xcp2 outp vbpc1 topp vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.8 as=3.6 pd=40 ps=30
 
-* common-mode pair, 6 bias units, wide enough to absorb the sink and load mismatch
+* common-mode pair, 8 bias units; the vcm side is wider because the tail runs 6% above its unit
+* at its larger VSD, which leaves about 9 uA for each folding node at balance
 xcmt_1 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcmt_2 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcmt_3 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcmt_4 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcmt_5 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcmt_6 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_7 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xcmt_8 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xcm1 foldn vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xcm2 foldp vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.8 as=3.8 pd=26.6 ps=26.6
-xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.8 as=3.8 pd=26.6 ps=26.6
+xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.1 as=4.1 pd=28.6 ps=28.6
+xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=14 l=0.5 ad=4.1 as=4.1 pd=28.6 ps=28.6
 
 * Gate-charge dummies. Each turns on as OTA1 turns off and hands the bias line the
 * channel charge that the current sources take back, so the lines barely move at the edges.
-xdump1 enb vbp1 enb enb sky130_fd_pr__pfet_01v8 w=28 l=1 nf=4 ad=4.1 as=5.1 pd=34 ps=42
+xdump1 enb vbp1 enb enb sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
 xdums1 enb vsense enb enb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xdumn1 en vbn1 en vss sky130_fd_pr__nfet_01v8 w=33 l=1 nf=6 ad=4.8 as=5.7 pd=40 ps=47
+xdumn1 en vbn1 en vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
 
 * wire estimates
 cw1 outp vss 20f

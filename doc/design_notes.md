@@ -37,3 +37,15 @@ The loop-gain bench for OTA2 latched with both outputs at vdd at ss_cold, becaus
 ## Bench bug that wrote into the project
 
 In an ngspice `.control` block `>` redirects output, so `let got = level > half` wrote an empty file named `half` into `benches/`. The decks use `gt`.
+
+## Switched gate charge on OTA1's bias lines
+
+With the lines decoupled by about 10 pF each, every turn-on of OTA1 still moved vbp1 by about 30 mV and vbn1 by 14 mV, because the current sources' channels collapse with the header and footer and re-form from the lines. OTA1's output common mode then drifted through each active phase and ended 34 mV above vcmo. Gate-charge dummy devices in OTA1 (a PMOS on vbp1 and on the sense node, an NMOS on vbn1, each with its source and drain on the enable line of the opposite sense) turn on as OTA1 turns off and return the charge. Sized at tt, they hold vbp1 within 1 mV and vbn1 within 2.5 mV of their levels.
+
+## Unbalanced common-mode pairs
+
+OTA1's common-mode pair must give each folding node only part of its current at balance, so with equal devices it balanced at unequal currents and held the output common mode off vcmo. The vcm-side devices were widened, first to 20 um (output 26 mV low at tt), then to 15 um (start-up took 28 cycles at ss_cold), and finally to 13 um, where start-up takes 16 cycles at ss_cold and the output common mode stays within 22 mV of vcmo at every corner. OTA2's pair has the same structure and leaves its output about 20 mV high. Doubling OTA2's fixed first-stage loads, so that its pair balances at equal currents, let the second integrator latch at power-up with its outputs near vdd and the common-mode pair off, so that change was withdrawn.
+
+## Settling of small steps
+
+The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 8 to 20 mV, where 0.1% of the step is 8 to 20 uV and the last microvolts of charge injection set the time (151.6 ns at ss_cold). The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information.
