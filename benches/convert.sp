@@ -15,6 +15,6 @@ tran 1n 156.27u
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(clk) v(vdd) v(bit) i(vdd)
-rusage totaltime
+rusage time
 .endc
 .end
