@@ -105,19 +105,19 @@ xs1swln l2n one vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 cs1xp x1p 0 40f
 cs1xn x1n 0 40f
 
-* DC paths for the operating point only, poles under 100 Hz. They hold the summing nodes at
-* the outputs less 0.25 V (less ota1_swing for an output extreme) and the sense node at the output mean less 0.25 V.
+* DC paths for the operating point only, with poles under 50 kHz. They hold the summing nodes at
+* the outputs less 0.25 V (less ota1_swing for an output extreme) and the sense node at the output
+* mean less 0.25 V. At 1 GOhm, junction leakage at 125 C moved the operating point by 0.13 V.
 vs1dcp x1p d1p {0.25+ota1_swing}
-rs1dcp d1p s1n 1g
+rs1dcp d1p s1n 10meg
 vs1dcn x1n d1n {0.25-ota1_swing}
-rs1dcn d1n s1p 1g
-rs1avp x1p a1 2g
-rs1avn x1n a1 2g
+rs1dcn d1n s1p 10meg
+rs1avp x1p a1 20meg
+rs1avn x1n a1 20meg
 vs1avg a1 a1s 0.25
-rs1avs a1s s1c 1g
+rs1avs a1s s1c 10meg
 
 * second integrator in phase 1, loop broken at OTA2's outputs
-* amplifier, loop broken at its outputs
 xs2ota vdd 0 s2_sumn s2_sump s2_outp s2_outn s2_vsense vcm vbn2 vbp2 ota2
 vs2prbp s2_x2p s2_outp dc 0 ac 0
 vs2prbn s2_x2n s2_outn dc 0 ac 0
