@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := convert settle stability startup decision edges int2_block
 
-.PHONY: setup test signoff tables $(BENCHES) review trim
+.PHONY: setup test signoff tables $(BENCHES) review trim trim-gain
 
 setup: build/.setup
 
@@ -44,5 +44,14 @@ TRIM_CODES := ofs_5=1 ofs_5=0,ofs_4=1 ofs_5=1,ofs_4=1 ofs_5=0,ofs_4=1,ofs_3=1,of
 trim: setup
 	for code in $(TRIM_CODES); do \
 	    $(SIM) convert --corner tt --at vin_diff=0 $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
+	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \
+	done; wait
+
+# gain trim at one code of each sign, +0.25 of full scale, typical corner
+GAIN_CODES := gain_4=1,gain_3=1 gain_4=0,gain_3=1
+
+trim-gain: setup
+	for code in $(GAIN_CODES); do \
+	    $(SIM) convert --corner tt $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
 	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \
 	done; wait

@@ -42,7 +42,8 @@ xmsteern firstn cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xmcmtail1 cmtail vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 13 at L=1, pfet tt
 xmcmtail2 cmtail vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* compare vsense with vcm
+* compare vsense with vcm; the vcm side has seven units against five because the pair
+* balances at unequal currents, and seven put the output common mode on vcmo
 xmcms1 cmgate vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 17 at L=0.5, pfet tt
 xmcms2 cmgate vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmcms3 cmgate vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -53,6 +54,8 @@ xmcmr2 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45
 xmcmr3 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmcmr4 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmcmr5 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcmr6 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcmr7 cmref vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * mirror the sense current
 xmcmdiode cmgate cmgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 16 at L=1, nfet tt
