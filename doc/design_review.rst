@@ -21,7 +21,7 @@ Findings on the plan
      - serious
      - Cs1's right plates are shorted to each other in phase 1, common-mode capacitors return the summing nodes to vcm, and the input pair sits in its own n-well tied to its common source.
      - ``convert`` at ss_cold with a 0.1 V input common mode and at ff_hot with 0.45 V (``make review``).
-     - REVIEW_CM_RESULT
+     - Met: -0.006% of span at ss_cold with a 0.1 V input common mode and -0.061% at ff_hot with 0.45 V (``make review`` at commit 465e5bd).
    * - 2
      - OTA1's flicker and sink noise came to about 56% of the kT/C power with 1 pF sampling capacitors, which left the SNDR at 77.1 dB at ff_hot.
      - serious
@@ -33,13 +33,13 @@ Findings on the plan
      - serious
      - OTA1 has its own bias lines, each decoupled by about 10 pF of MOS capacitance. The first cut also adds gate-charge dummy devices, because the lines still moved by 30 mV (vbp1) and 14 mV (vbn1) at each edge.
      - ``settle`` at ss_hot and ss_cold from the real bias block, then ``startup``.
-     - Largest step settles to 0.1% in 122.4 ns at ss_hot and 91.6 ns at ss_cold (``make settle`` at each corner). ``startup`` is met at every corner (16 cycles at ss_cold).
+     - Largest step settles to 0.1% in 81.6 ns at ss_hot and 93.5 ns at ss_cold (sign-off run). ``startup`` is met at every corner (12 cycles at ss_cold).
    * - 4
      - The lowest OTA1 output (0.36 V at ss_hot) left no room for the footer, sink and cascode when the sinks were biased for low noise.
      - serious
      - a1 lowered to 1/5, so the outputs stay within 0.377 to 0.623 V, and the sinks run at a gm/ID of 10 or more.
      - ``stability`` at ss_hot with OTA1's outputs held at 0.623 and 0.377 V (``ota1_swing`` of plus and minus 0.123 V), and ``convert`` at ss_hot.
-     - OTA1's DC gain is 53.9 dB at both extremes against 54.7 dB at the centre, so the cascodes stay in saturation. This misses the plan's 60 dB budget, which no locked row holds. ``convert`` at ss_hot is met (-0.012% of span).
+     - OTA1's DC gain is 50.4 dB at both extremes against 52.1 dB at the centre, so the cascodes stay in saturation. This misses the plan's 60 dB budget, which no locked row holds. ``convert`` at ss_hot is met (-0.012% of span).
    * - 5
      - A PMOS-input StrongARM at a 0.5 V input common mode had too little gate drive at ss_cold, so small decisions took longer than the gap and DAC1 could close on the old bit.
      - serious
@@ -57,7 +57,7 @@ Findings on the plan
      - serious against the aim
      - Power is read from the ``convert`` run at tt, and the model bench keeps its block simulations short.
      - A timed whole sign-off run, with the logs under ``build/signoff``.
-     - CI_TIME_RESULT
+     - The whole sign-off run, with four 400-cycle conversions and twelve short runs on 8 cores, took 896 s of wall time, and CI 15 minutes in all. Each 400-cycle run took 1000 to 1056 s of ngspice analysis time with seven or more runs sharing the 8 cores (``make review`` and ``make trim``). The model and agreement benches are not built yet, so their share of the time is not known.
    * - 8
      - The comparator fired at the falling clock edge, before phase 1's switches had opened, so at ff_hot the new bit could reach Cd2 while it was still connected.
      - minor
@@ -89,18 +89,18 @@ Cases from a second reading of the plan
      - serious
      - The offset trim injects opposite charges on both summing nodes: one side's units go from vcm to vrefn, the other's from vcm to vrefp. The LSB is a series pair of units with its middle node reset in phase 1.
      - ``make trim``: ``convert`` at tt with zero input at codes 0, +16, -16, +31 and -31.
-     - TRIM_RESULT
+     - On the whole modulator at tt with zero input, the decoded offset is -0.12 mV at code 0, +16.11 mV at +31 and -16.11 mV at -31, and the mean step at the end codes (0.52 mV) equals the step at plus and minus 16. The ``trim`` block bench holds both summing nodes at vcm and adds rows of the project's own configuration at every corner: the mean step at +31 is 1.04 to 1.08 times the step at +1, the common-mode charge at +31 is within 0.2 fC, and the range is 13.8 mV (ff_hot, low capacitance) to 18.3 mV (ss corners, high capacitance), because the small trim units follow the capacitor corner more than Cs1 does.
    * - 11
      - The polarity of both trim codes was undefined, so a procedure and a netlist that disagreed would double an offset instead of removing it.
      - serious
      - Sign bit 1 raises the decoded offset (ofs5) and the gain (gain4), and 0 lowers them, as the port table states.
      - ``make trim`` gives the signed offset LSB from transistor runs at +16 and -16. The gain LSB on transistors and its use in the model are not run yet.
-     - TRIM_SIGN_RESULT
+     - Offset: +8.12 mV at code +16 and -8.36 mV at -16 (0.515 mV a step either way, from -0.12 mV at code 0), so sign bit 1 raises the reading as specified. Gain: the ``trim`` block bench gives +1.55% at code +15 and -1.55% at -15 at tt, so sign bit 1 raises the gain. On the whole modulator at tt with +0.25 of full scale, code +8 decodes 0.25183 and code -8 decodes 0.24780 (``make trim-gain``), so sign bit 1 raises the reading and the step is 0.101% between the two. Each decoded value carries about 0.05% of resolution, too coarse to tell the two signs' steps apart.
 
 Review of the first cut
 -----------------------
 
-The changes made while building were reviewed by a reviewer who had not built them, by reading the netlists and by hand arithmetic.
+Changes made while building the first cut were reviewed twice more, each time by a reviewer who had not built them, by reading the netlists and by hand arithmetic. The first review covered the larger common-mode capacitors, OTA1's common-mode feedback, the comparator's gate capacitors, the clock-to-OTA1 delay and the trim polarity. The second covered the gate-charge dummy devices. The comparator gate capacitors, the 9.4 ns (about 14 ns at ss_hot) from the clk edge to p2d and both trims' polarities and common-mode charge were found sound.
 
 .. list-table::
    :header-rows: 1
@@ -113,20 +113,20 @@ The changes made while building were reviewed by a reviewer who had not built th
      - Covering test or run
      - Result
    * - 12
-     - With Cs1/8 common-mode capacitors the summing-node common mode recovered by only 2% a cycle after power-up, and the first transient showed the summing nodes at -0.49 V, which turned on switches whose gates were at 0 V.
+     - The summing nodes have no DC path, so only the common-mode capacitors return their common mode to vcm. With Cs1/8 that is 2% a cycle, and after power-up the summing nodes start near 0.5 V, where OTA1's pair has no headroom at ss_cold. The first transient also showed them at -0.49 V, which turned on switches whose gates were at 0 V. The review found Cs1/4 still too slow by hand: about 33 cycles for the summing nodes at ss_cold, against 20 for the start-up row.
      - serious
-     - The common-mode capacitors are Cs1/4 (one 375 fF unit a side). Their sampled noise rises from 12% to about 31% of Cs1's kT/C power with the trim branches counted, which moves the SNDR budget at ff_hot from 79.5 to about 79.2 dB.
+     - The common-mode capacitors are Cs1/4 (one 375 fF unit a side). Their sampled noise is about 31% of Cs1's kT/C power with the trim branches, which moves the SNDR budget at ff_hot from 79.5 to about 79.2 dB. A start-up reset of the summing nodes, which the review proposed, is not built.
      - ``startup`` at every corner.
-     - Met: 2 cycles at tt and ss_hot, 1 at ff_hot, 16 at ss_cold. The summing nodes still take about 40 cycles to reach vcm at ss_cold, which the row does not see.
+     - Met: the output common modes are within 25 mV after 12 cycles at ss_cold and 5 or fewer elsewhere. As the review found, the summing nodes themselves take about 40 cycles to reach vcm at ss_cold, which the row does not see.
    * - 13
-     - OTA1's common-mode pair was sized to balance at equal currents, but the folding nodes need only 5 uA each from it, so it ran unbalanced and held the output common mode about 50 mV high.
+     - OTA1's common-mode pair was sized to balance at equal currents, but the folding nodes need only part of its current, so it ran unbalanced and held the output common mode about 50 mV high. The second review added that single-unit references set all of OTA1's sink current, so their mismatch alone (3.5 to 6%) would move the output common mode by 40 to 70 mV at one sigma.
      - serious
-     - The vcm-side devices are 13 um wide against 10 um on the vsense side, tuned in the start-up bench at every corner.
-     - ``startup`` at every corner.
-     - The output common mode ends 22 mV low at ss_cold and 22 mV high at ff_hot, within the 25 mV of the row.
+     - The references for vbp1 and vbn1 are four units each (20 uA), the PMOS feed of the sink reference is cascoded so that its drain sits where the reference's does, the sinks are 12 units and the common-mode tail 8. The vcm-side devices are 14 um against 10 um, because the tail runs 6% above its unit at its larger VSD. OTA2's pair had the same fault (output 20 mV high) and its vcm side now has seven units against five.
+     - ``startup`` at every corner. Mismatch is not simulated yet.
+     - The output common modes end within 9 mV of vcmo at every corner (OTA1 0.491 to 0.502 V, OTA2 0.495 to 0.501 V).
    * - 14
-     - Each turn-on of OTA1 moved vbp1 by about 30 mV and vbn1 by 14 mV, so OTA1's output common mode drifted through every active phase.
+     - Each turn-on of OTA1 moved vbp1 by about 30 mV and vbn1 by 14 mV, so OTA1's output common mode drifted through every active phase. The review of the fix found that the PMOS dummy cancels mostly with accumulation charge, which follows the supply, so about 3 to 5 mV is left at 1.62 and 1.98 V, and more at 125 C. It also found the dummy on the sense node harmless but of no use in steady state.
      - serious
-     - Gate-charge dummy devices in OTA1 turn on as it turns off and hand the lines the charge that the sources take back.
+     - Gate-charge dummy devices in OTA1 turn on as it turns off and hand the lines the charge that the sources take back. The four-unit references of finding 13 let the lines recover with a time constant of about 45 ns instead of 150 to 200 ns, as the review proposed.
      - ``settle`` and ``startup`` at every corner.
-     - DUMMY_RESULT
+     - Largest step settles in 81.6 to 93.5 ns at the four corners, and ``startup`` is met. The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.

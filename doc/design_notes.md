@@ -49,3 +49,15 @@ OTA1's common-mode pair must give each folding node only part of its current at 
 ## Settling of small steps
 
 The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 8 to 20 mV, where 0.1% of the step is 8 to 20 uV and the last microvolts of charge injection set the time (151.6 ns at ss_cold). The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information.
+
+## Loop-gain operating point at 125 C
+
+The stability bench holds its operating point through 1 GOhm paths. At ss_hot and ff_hot, junction leakage through them put OTA1's outputs at 0.63 V instead of 0.5 V, so the loops and the output-extreme check were read at the wrong point. OTA1's paths are now 10 MOhm, whose poles stay below 50 kHz. OTA2's paths stay at 1 GOhm, because with 10 MOhm its operating point latched with an output at vdd. Its outputs sit 30 mV high at 125 C in that bench.
+
+## Single-unit references
+
+The second review of the first cut showed that one 5/1 reference unit set all of OTA1's sink current, so its threshold mismatch alone would move the output common mode by tens of millivolts, and that each line needed 150 to 200 ns to recover from a switching edge. The references for vbp1 and vbn1 are now four units, which adds about 54 uW (the supply power at tt went from 252 to 314 uW).
+
+## Trim range across capacitor corners
+
+The trim units are 1.0 by 1.2 um, small enough that the MIM model's edge term changes their value more than Cs1's across corners. The offset range is 16.0 mV at tt, 13.8 mV at ff_hot (low capacitance) and 18.3 mV at the slow corners (high capacitance), and the gain range 1.34% to 1.76%. Both still cover the untrimmed budgets of 10 mV and 1%.
