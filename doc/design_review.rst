@@ -33,7 +33,7 @@ Findings on the plan
      - serious
      - OTA1 has its own bias lines, each decoupled by about 10 pF of MOS capacitance. The first cut also adds gate-charge dummy devices, because the lines still moved by 30 mV (vbp1) and 14 mV (vbn1) at each edge.
      - ``settle`` at ss_hot and ss_cold from the real bias block, then ``startup``.
-     - Largest step settles to 0.1% in 81.6 ns at ss_hot and 93.5 ns at ss_cold (sign-off run). ``startup`` is met at every corner (12 cycles at ss_cold).
+     - Largest step settles to 0.1% in 119.4 ns at ss_hot and 93.5 ns at ss_cold (sign-off run). ``startup`` is met at every corner (12 cycles at ss_cold).
    * - 4
      - The lowest OTA1 output (0.36 V at ss_hot) left no room for the footer, sink and cascode when the sinks were biased for low noise.
      - serious
@@ -57,7 +57,7 @@ Findings on the plan
      - serious against the aim
      - Power is read from the ``convert`` run at tt, and the model bench keeps its block simulations short.
      - A timed whole sign-off run, with the logs under ``build/signoff``.
-     - The whole sign-off run, with four 400-cycle conversions and twelve short runs on 8 cores, took 896 s of wall time, and CI 15 minutes in all. Each 400-cycle run took 1000 to 1056 s of ngspice analysis time with seven or more runs sharing the 8 cores (``make review`` and ``make trim``). The model and agreement benches are not built yet, so their share of the time is not known.
+     - The whole sign-off run, with four 400-cycle conversions and sixteen short runs on 8 cores, took 913 s of wall time in CI. Its 400-cycle runs took 854 to 903 s of ngspice analysis time each (ff_hot the longest), and 1000 to 1056 s with seven or more runs sharing the cores (``make review`` and ``make trim``). The model and agreement benches are not built yet, so their share of the time is not known.
    * - 8
      - The comparator fired at the falling clock edge, before phase 1's switches had opened, so at ff_hot the new bit could reach Cd2 while it was still connected.
      - minor
@@ -129,4 +129,4 @@ Changes made while building the first cut were reviewed twice more, each time by
      - serious
      - Gate-charge dummy devices in OTA1 turn on as it turns off and hand the lines the charge that the sources take back. The four-unit references of finding 13 let the lines recover with a time constant of about 45 ns instead of 150 to 200 ns, as the review proposed.
      - ``settle`` and ``startup`` at every corner.
-     - Largest step settles in 81.6 to 93.5 ns at the four corners, and ``startup`` is met. The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.
+     - Largest step settles in 83.9 to 119.4 ns at the four corners, and ``startup`` is met. The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.
