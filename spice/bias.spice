@@ -3,56 +3,56 @@
 .subckt bias vdd vss ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2
 
 * master diode for the 5 uA bench current
-xmaster ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmaster ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt
 
 * PMOS unit line, four units wide so the line recovers within about 45 ns of each edge and
 * its mismatch is averaged; wide-swing, so its drains sit where OTA1's loads sit
-xna1 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna1 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt
 xna2 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xna3 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xna4 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpa1 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpa1 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt; the same unit as OTA1's sources
 xpa2 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpa3 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpa4 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xhead vddr vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20 $ same drop as OTA1's header at 20 uA
-xpac vbp1 vbpc1 pa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
+xpac vbp1 vbpc1 pa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 13 at 1 uA/um, L=0.5, pfet tt, as OTA1's cascodes
 
 * PMOS cascode line
 xnb vbpc1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpb vbpc1 vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ VSG of the cascode plus 0.25 V
+xpb vbpc1 vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ VSG 1.38 V at 5 uA/um, L=1, pfet tt: the cascode's 1.07 V plus 0.3 V
 
 * NMOS sink line, four units, wide-swing, with a replica footer; the PMOS feed is cascoded
 * so that its drain sits where the reference's does
-xpc1 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpc1 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
 xpc2 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpc3 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpc4 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xheadc vddc vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20
-xpcc vbn1 vbpc1 pc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
-xncc vbn1 vbnc1 nd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36
-xnd1 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpcc vbn1 vbpc1 pc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 13 at 1 uA/um, L=0.5, pfet tt
+xncc vbn1 vbnc1 nd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 19 at 1 uA/um, L=0.5, nfet tt, as OTA1's cascodes
+xnd1 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt; the same unit as OTA1's sinks
 xnd2 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xnd3 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xnd4 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xnfoot nfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=1.9 as=1.9 pd=14 ps=14 $ same drop as OTA1's footer at 20 uA
 
 * NMOS cascode line
-xpd vbnc1 vbp1 vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpd vbnc1 vbp1 vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
 xheadd vddd vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xne vbnc1 vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ VGS of the cascode plus 0.2 V
+xne vbnc1 vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ VGS 0.78 V at 5 uA/um, L=1, nfet tt: the cascode's 0.65 V plus 0.13 V
 
 * OTA2 lines
-xpf vbn2 vbp1 vddf vddf sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpf vbn2 vbp1 vddf vddf sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
 xheadf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xnf1 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xnf2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xng vbp2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xng vbp2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt
 xpg1 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpg2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * OTA1 line decoupling, about 10 pF each of MOS capacitance
-xdp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
+xdp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58 $ about 2 pF of gate each, L=6
 xdp2 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdp3 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdp4 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
@@ -62,7 +62,7 @@ xdpc2 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=4
 xdpc3 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdpc4 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdpc5 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn1 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
+xdn1 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58 $ about 2 pF of gate each, L=6
 xdn2 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdn3 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
 xdn4 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58

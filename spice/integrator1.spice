@@ -63,30 +63,30 @@ xccp cmp vcm sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55
 xccn cmn vcm sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55
 
 * input sampling on the delayed phase 1
-xsip lp p1d inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsip lp p1d inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.83 kohm at 0.5 V from 3.3 kohm um, nfet switch at ss_hot
 xsin ln p1d inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC plates on the gated delayed phase 2
-xdpp lp fbp vrefp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpp lp fbp vrefp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.83 kohm at 0.5 V from 3.3 kohm um, nfet switch at ss_hot
 xdpn ln fbp vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnp lp fbn vrefn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdnn ln fbn vrefp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * right plates shorted in phase 1, so the input common mode is rejected
-xshort rp p1 rn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshort rp p1 rn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.47 kohm at 0.25 V from 1.9 kohm um, nfet switch at ss_hot
 
 * right plates onto the summing nodes in phase 2
-xrsp rp p2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrsp rp p2 sumn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.47 kohm at 0.25 V from 1.9 kohm um, nfet switch at ss_hot
 xrsn rn p2 sump vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * common-mode capacitors to vcm in phase 1, to the summing nodes in phase 2
-xcm1 cmp p1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm1 cmp p1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.9 kohm at 0.25 V, nfet switch at ss_hot, 0.7 ns with 375 fF
 xcm2 cmn p1 vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm3 cmp p2 sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm4 cmn p2 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output pull-downs to vcmo while OTA1 is off
-xpdp x1p p1d vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdp x1p p1d vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.83 kohm at 0.5 V, nfet switch at ss_hot, 2 ns with the 2.6 pF load
 xpdn x1n p1d vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates

@@ -31,11 +31,11 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 | clk | digital input | 2.56 MHz, 50% duty | phase 1 while high |
 | ofs5 to ofs0 | static digital | 100000 is zero | offset trim, sign and magnitude; ofs5 = 1 raises the reading |
 | gain4 to gain0 | static digital | 10000 is zero | gain trim, sign and magnitude; gain4 = 1 raises the gain |
-| bit | digital output | valid from about 2 ns after the falling clk edge to the next | 1 means the input is above the feedback level |
+| bit | digital output | valid from within 10 ns after the falling clk edge to the next | 1 means the input is above the feedback level |
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the SKY130 models by the sign-off run that CI made on this commit (`signoff run signoff/fluxsd.toml`, 913 s of wall time on 8 cores). The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the SKY130 models by the sign-off run that CI made on commit d8d7502 (`signoff run signoff/fluxsd.toml`, 913 s of wall time on 8 cores). The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|

@@ -44,11 +44,11 @@ With the lines decoupled by about 10 pF each, every turn-on of OTA1 still moved 
 
 ## Unbalanced common-mode pairs
 
-OTA1's common-mode pair must give each folding node only part of its current at balance, so with equal devices it balanced at unequal currents and held the output common mode off vcmo. The vcm-side devices were widened, first to 20 um (output 26 mV low at tt), then to 15 um (start-up took 28 cycles at ss_cold), and finally to 13 um, where start-up takes 16 cycles at ss_cold and the output common mode stays within 22 mV of vcmo at every corner. OTA2's pair has the same structure and leaves its output about 20 mV high. Doubling OTA2's fixed first-stage loads, so that its pair balances at equal currents, let the second integrator latch at power-up with its outputs near vdd and the common-mode pair off, so that change was withdrawn.
+OTA1's common-mode pair must give each folding node only part of its current at balance, so with equal devices it balanced at unequal currents and held the output common mode off vcmo. The vcm-side devices were widened, first to 20 um (output 26 mV low at tt), then to 15 um (start-up took 28 cycles at ss_cold), then to 13 um. Once the references were made four units wide (see below), the balance was set again at 14 um against 10 um, where the output common mode ends within 9 mV of vcmo at every corner. OTA2's pair has the same structure and left its output about 20 mV high. Doubling OTA2's fixed first-stage loads, so that its pair balances at equal currents, let the second integrator latch at power-up with its outputs near vdd and the common-mode pair off, so that change was withdrawn. Removing one vcm-side unit of OTA2's pair moved the output to 33 mV high, and adding two (seven against five) put it within 5 mV of vcmo.
 
 ## Settling of small steps
 
-The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 8 to 20 mV, where 0.1% of the step is 8 to 20 uV and the last microvolts of charge injection set the time (151.6 ns at ss_cold). The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information.
+The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 6 to 20 mV, where 0.1% of the step is 6 to 20 uV and the last microvolts of charge injection set the time. The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information. In the sign-off run of commit d8d7502 the largest steps (200 to 282 mV) settle in 84 to 119 ns, and the slowest small-step phases take up to 153 ns to reach 0.1% of their own step.
 
 ## Loop-gain operating point at 125 C
 
