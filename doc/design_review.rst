@@ -100,7 +100,7 @@ Cases from a second reading of the plan
 Review of the first cut
 -----------------------
 
-Changes made while building the first cut were reviewed twice more, each time by a reviewer who had not built them, by reading the netlists and by hand arithmetic. The first review covered the larger common-mode capacitors, OTA1's common-mode feedback, the comparator's gate capacitors, the clock-to-OTA1 delay and the trim polarity. The second covered the gate-charge dummy devices. The comparator gate capacitors, the 9.4 ns (about 14 ns at ss_hot) from the clk edge to p2d and both trims' polarities and common-mode charge were found sound.
+Changes made while building the first cut were reviewed three more times, each time by a reviewer who had not built them, by reading the netlists and by hand arithmetic. The first review covered the larger common-mode capacitors, OTA1's common-mode feedback, the comparator's gate capacitors, the clock-to-OTA1 delay and the trim polarity. The second covered the gate-charge dummy devices. The third covered the four-unit references and the widths of both common-mode pairs; it found the references' copies of OTA1's header, footer, cascode density and sink VDS, the lines' 35 to 50 ns recovery, OTA2's common-mode loop and the power at tt sound. The comparator gate capacitors, the 9.4 ns (about 14 ns at ss_hot) from the clk edge to p2d and both trims' polarities and common-mode charge were found sound.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +130,21 @@ Changes made while building the first cut were reviewed twice more, each time by
      - Gate-charge dummy devices in OTA1 turn on as it turns off and hand the lines the charge that the sources take back. The four-unit references of finding 13 let the lines recover with a time constant of about 45 ns instead of 150 to 200 ns, as the review proposed.
      - ``settle`` and ``startup`` at every corner.
      - Largest step settles in 83.9 to 119.4 ns at the four corners, and ``startup`` is met. The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.
+   * - 15
+     - The four-unit references only halve OTA1's common-mode mismatch: about 1.2 uA per folding node at one sigma against a common-mode pair that steers 57 to 69 uS per node, so the output common mode moves by about 18 mV (one sigma). At ss_hot with a 0.7 full-scale input, the lowest output could fall to 0.25 to 0.31 V at three sigma, and the NMOS cascode's gain would drop from 38 to between 6 and 20.
+     - serious
+     - Proposed and not built: mirror the vcm side's current into the folding nodes in place of about 2.4 sink units a side, which doubles the steering at no extra current.
+     - A fixed-seed mismatch run at ss_hot with a 0.7 full-scale input, which is not built yet and is listed in ``signoff/pending``.
+     - Not run. No bench simulates mismatch yet.
+   * - 16
+     - The fixed width ratio of OTA1's common-mode pair corrects a tail-current excess that depends on headroom. By hand, at ss_cold the input and common-mode tails keep 0.23 and 0.18 V, the excess is gone and the output common mode would sit about 30 mV low.
+     - minor
+     - None yet. The start-up bench reads the first integrator's common mode 2 ns before the end of phase 2, after the pull-downs have released.
+     - ``startup`` at every corner; the same reading at 1.98 V on the slow corners is not run.
+     - The simulation does not bear out the hand estimate: the output common mode ends 9 mV low at ss_cold (0.491 V).
+   * - 17
+     - The decoupling of OTA1's bias lines was below the planned 10 pF. At the lines' own gate voltages the MOS capacitors give 0.72 to 0.82 of their full gate capacitance, so five units made 6.5 to 7.6 pF.
+     - minor
+     - Seven units a line, about 10 pF at the lines' gate voltages.
+     - ``settle`` and ``startup`` at every corner.
+     - DECAP_RESULT
