@@ -33,19 +33,19 @@ Findings on the plan
      - serious
      - OTA1 has its own bias lines, each decoupled by about 10 pF of MOS capacitance. The first cut also adds gate-charge dummy devices, because the lines still moved by 30 mV (vbp1) and 14 mV (vbn1) at each edge.
      - ``settle`` at ss_hot and ss_cold from the real bias block, then ``startup``.
-     - Largest step settles to 0.1% in 119.4 ns at ss_hot and 93.5 ns at ss_cold (sign-off run). ``startup`` is met at every corner (12 cycles at ss_cold).
+     - Largest step settles to 0.1% in 120.7 ns at ss_hot and 93.2 ns at ss_cold (sign-off run of commit d7af269). ``startup`` is met at every corner (13 cycles at ss_cold).
    * - 4
      - The lowest OTA1 output (0.36 V at ss_hot) left no room for the footer, sink and cascode when the sinks were biased for low noise.
      - serious
      - a1 lowered to 1/5, so the outputs stay within 0.377 to 0.623 V, and the sinks run at a gm/ID of 10 or more.
      - ``stability`` at ss_hot with OTA1's outputs held at 0.623 and 0.377 V (``ota1_swing`` of plus and minus 0.123 V), and ``convert`` at ss_hot.
-     - OTA1's DC gain is 50.4 dB at both extremes against 52.1 dB at the centre, so the cascodes stay in saturation. This misses the plan's 60 dB budget, which no locked row holds. ``convert`` at ss_hot is met (-0.012% of span).
+     - OTA1's DC gain is 50.4 dB at both extremes against 52.1 dB at the centre (``make review`` at commit bfe5aa4), so the cascodes stay in saturation. This misses the plan's 60 dB budget, which no locked row holds. ``convert`` at ss_hot is met (-0.018% of span, sign-off run of commit d7af269).
    * - 5
      - A PMOS-input StrongARM at a 0.5 V input common mode had too little gate drive at ss_cold, so small decisions took longer than the gap and DAC1 could close on the old bit.
      - serious
      - A switched-capacitor level shift puts the comparator inputs near 0.25 V, and DAC1's switches close only once the latch reports a decision.
      - ``decision`` at ss_cold with 10 uV and 1 mV inputs, then ``convert`` at ss_cold.
-     - Decisions take 4.17 ns (10 uV) and 2.57 ns (1 mV), 3.85 ns and 5.45 ns before p2d rises, with no wrong bit. ``convert`` at ss_cold is met (-0.012% of span).
+     - Decisions take 4.17 ns (10 uV) and 2.57 ns (1 mV) (``make review`` at commit 465e5bd), 3.85 ns and 5.45 ns before p2d rises, with no wrong bit. ``convert`` at ss_cold is met (-0.012% of span, sign-off run of commit d7af269).
    * - 6
      - A minimum MIM unit is 2.64 to 2.76 fF, so a trim procedure coding from the nominal LSB over-corrects by about 30%.
      - serious
@@ -57,19 +57,19 @@ Findings on the plan
      - serious against the aim
      - Power is read from the ``convert`` run at tt, and the model bench keeps its block simulations short.
      - A timed whole sign-off run, with the logs under ``build/signoff``.
-     - The whole sign-off run, with four 400-cycle conversions and sixteen short runs on 8 cores, took 913 s of wall time in CI. Its 400-cycle runs took 854 to 903 s of ngspice analysis time each (ff_hot the longest), and 1000 to 1056 s with seven or more runs sharing the cores (``make review`` and ``make trim``). The model and agreement benches are not built yet, so their share of the time is not known.
+     - The whole sign-off run, with four 400-cycle conversions and twenty short runs on 8 cores, took 928 s of wall time in CI (commit d7af269). Its 400-cycle runs took 862 to 913 s of ngspice analysis time each (ff_hot the longest), and 1000 to 1056 s with seven or more runs sharing the cores (``make review`` and ``make trim``). The model and agreement benches are not built yet, so their share of the time is not known.
    * - 8
      - The comparator fired at the falling clock edge, before phase 1's switches had opened, so at ff_hot the new bit could reach Cd2 while it was still connected.
      - minor
      - The comparator is triggered by the falling edge of the delayed phase 1.
      - ``edges`` at ff_hot, timing the bit against p1d and the DAC2 gates.
-     - The bit changes 0.80 ns after p1d falls and 0.84 ns after d2p and d2n fall. The non-overlap gaps are 4.30 ns.
+     - The bit changes 0.80 ns after p1d falls and 0.84 ns after d2p and d2n fall, and the non-overlap gaps are 4.30 ns (``make review`` at commit 465e5bd).
    * - 9
      - A gain-trim LSB made of two capacitors in series left a middle node with no DC path, which stops ngspice at a singular operating point.
      - minor
      - The middle node is reset to vcm in phase 1.
      - Any typical transient that includes trim_gain.
-     - ``convert`` at tt includes trim_gain and its operating point converges: -0.006% of span.
+     - ``convert`` at tt includes trim_gain and its operating point converges: -0.031% of span (sign-off run of commit d7af269).
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -89,13 +89,13 @@ Cases from a second reading of the plan
      - serious
      - The offset trim injects opposite charges on both summing nodes: one side's units go from vcm to vrefn, the other's from vcm to vrefp. The LSB is a series pair of units with its middle node reset in phase 1.
      - ``make trim``: ``convert`` at tt with zero input at codes 0, +16, -16, +31 and -31.
-     - On the whole modulator at tt with zero input, the decoded offset is -0.12 mV at code 0, +16.11 mV at +31 and -16.11 mV at -31, and the mean step at the end codes (0.52 mV) equals the step at plus and minus 16. The ``trim`` block bench holds both summing nodes at vcm and adds rows of the project's own configuration at every corner: the mean step at +31 is 1.04 to 1.08 times the step at +1, the common-mode charge at +31 is within 0.2 fC, and the range is 13.8 mV (ff_hot, low capacitance) to 18.3 mV (ss corners, high capacitance), because the small trim units follow the capacitor corner more than Cs1 does.
+     - On the whole modulator at tt with zero input (``make trim`` at commit 465e5bd), the decoded offset is -0.12 mV at code 0, +16.11 mV at +31 and -16.11 mV at -31, and the mean step at the end codes (0.52 mV) equals the step at plus and minus 16. The ``trim`` block bench holds both summing nodes at vcm and adds rows of the project's own configuration, met at every corner in the sign-off run of commit d7af269: the mean step at +31 is 1.04 to 1.08 times the step at +1, the common-mode charge at +31 is within 0.2 fC, and the range is 13.8 mV (ff_hot, low capacitance) to 18.3 mV (ss corners, high capacitance), because the small trim units follow the capacitor corner more than Cs1 does.
    * - 11
      - The polarity of both trim codes was undefined, so a procedure and a netlist that disagreed would double an offset instead of removing it.
      - serious
      - Sign bit 1 raises the decoded offset (ofs5) and the gain (gain4), and 0 lowers them, as the port table states.
      - ``make trim`` gives the signed offset LSB from transistor runs at +16 and -16. The gain LSB on transistors and its use in the model are not run yet.
-     - Offset: +8.12 mV at code +16 and -8.36 mV at -16 (0.515 mV a step either way, from -0.12 mV at code 0), so sign bit 1 raises the reading as specified. Gain: the ``trim`` block bench gives +1.55% at code +15 and -1.55% at -15 at tt, so sign bit 1 raises the gain. On the whole modulator at tt with +0.25 of full scale, code +8 decodes 0.25183 and code -8 decodes 0.24780 (``make trim-gain``), so sign bit 1 raises the reading and the step is 0.101% between the two. Each decoded value carries about 0.05% of resolution, too coarse to tell the two signs' steps apart.
+     - Offset: +8.12 mV at code +16 and -8.36 mV at -16 (0.515 mV a step either way, from -0.12 mV at code 0), so sign bit 1 raises the reading as specified. Gain: the ``trim`` block bench gives +1.55% at code +15 and -1.55% at -15 at tt, so sign bit 1 raises the gain. On the whole modulator at tt with +0.25 of full scale, code +8 decodes 0.25183 and code -8 decodes 0.24780 (``make trim-gain`` at commit 73e7b47), so sign bit 1 raises the reading and the step is 0.101% between the two. Each decoded value carries about 0.05% of resolution, too coarse to tell the two signs' steps apart.
 
 Review of the first cut
 -----------------------
@@ -117,7 +117,7 @@ Changes made while building the first cut were reviewed three more times, each t
      - serious
      - The common-mode capacitors are Cs1/4 (one 375 fF unit a side). Their sampled noise is about 31% of Cs1's kT/C power with the trim branches, which moves the SNDR budget at ff_hot from 79.5 to about 79.2 dB. A start-up reset of the summing nodes, which the review proposed, is not built.
      - ``startup`` at every corner.
-     - Met: the output common modes are within 25 mV after 12 cycles at ss_cold and 5 or fewer elsewhere. As the review found, the summing nodes themselves take about 40 cycles to reach vcm at ss_cold, which the row does not see.
+     - Met: the output common modes are within 25 mV after 13 cycles at ss_cold and 4 or fewer elsewhere (sign-off run of commit d7af269). As the review found, the summing nodes themselves take about 40 cycles to reach vcm at ss_cold, which the row does not see.
    * - 13
      - OTA1's common-mode pair was sized to balance at equal currents, but the folding nodes need only part of its current, so it ran unbalanced and held the output common mode about 50 mV high. The second review added that single-unit references set all of OTA1's sink current, so their mismatch alone (3.5 to 6%) would move the output common mode by 40 to 70 mV at one sigma.
      - serious
@@ -129,7 +129,7 @@ Changes made while building the first cut were reviewed three more times, each t
      - serious
      - Gate-charge dummy devices in OTA1 turn on as it turns off and hand the lines the charge that the sources take back. The four-unit references of finding 13 let the lines recover with a time constant of about 45 ns instead of 150 to 200 ns, as the review proposed.
      - ``settle`` and ``startup`` at every corner.
-     - Largest step settles in 83.9 to 119.4 ns at the four corners, and ``startup`` is met. The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.
+     - Largest step settles in 83.2 to 120.7 ns at the four corners, and ``startup`` is met (sign-off run of commit d7af269). The dummy on the sense node is kept, because it was tuned together with the pair. A supply sweep at each temperature is not run.
    * - 15
      - The four-unit references only halve OTA1's common-mode mismatch: about 1.2 uA per folding node at one sigma against a common-mode pair that steers 57 to 69 uS per node, so the output common mode moves by about 18 mV (one sigma). At ss_hot with a 0.7 full-scale input, the lowest output could fall to 0.25 to 0.31 V at three sigma, and the NMOS cascode's gain would drop from 38 to between 6 and 20.
      - serious
@@ -147,4 +147,4 @@ Changes made while building the first cut were reviewed three more times, each t
      - minor
      - Seven units a line, about 10 pF at the lines' gate voltages.
      - ``settle`` and ``startup`` at every corner.
-     - DECAP_RESULT
+     - In the sign-off run of commit d7af269 the largest step settles in 83.2 to 120.7 ns (the 120 ns stretch row is missed at ss_hot by 0.7 ns) and start-up takes at most 13 cycles (ss_cold).

@@ -35,22 +35,22 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the SKY130 models by the sign-off run that CI made on commit d8d7502 (`signoff run signoff/fluxsd.toml`, 913 s of wall time on 8 cores). The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the SKY130 models by the sign-off run that CI made on commit d7af269 (`signoff run signoff/fluxsd.toml`, 928 s of wall time on 8 cores). The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | -0.012 | -0.006 | -0.006 | -0.049 |
-| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | 87.6 | 93.5 | 119.4 | 83.9 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | -0.031 | -0.012 | -0.018 | 0.037 |
+| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | 86.5 | 93.2 | 120.7 | 83.2 |
 | OTA1 loop phase margin (deg) | 55 | 89.4 | 90.5 | 91.0 | 88.8 |
 | OTA2 loop phase margin (deg) | 55 | 81.2 | 84.2 | 80.7 | 77.4 |
-| OTA1 common-mode loop phase margin (deg) | 55 | 90.2 | 90.7 | 90.7 | 90.5 |
+| OTA1 common-mode loop phase margin (deg) | 55 | 90.4 | 90.8 | 90.8 | 90.7 |
 | OTA2 common-mode loop phase margin (deg) | 55 | 85.8 | 86.8 | 85.7 | 84.5 |
-| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | 5 | 12 | 4 | 3 |
-| Modulator power (uW) | 350 at tt | 314.1 | 263.5 | 276.6 | 383.3 |
+| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | 4 | 13 | 4 | 3 |
+| Modulator power (uW) | 350 at tt | 314.2 | 263.6 | 276.8 | 383.3 |
 | Offset trim at code +31 (mV) | 12 to 20, own row | 16.0 | 18.3 | 18.3 | 13.8 |
 | Gain trim at code +15 (%) | 1.2 to 2.0, own row | 1.55 | 1.76 | 1.76 | 1.34 |
 
-Power is a row at tt only; the other corners are given for information. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the decimator and its flow. None of these is built yet, so they are open in `signoff/pending`, as are the layout, the datasheet and the planted faults.
+The settling stretch row (120 ns) is missed at ss_hot by 0.7 ns; it gates nothing. Power is a row at tt only; the other corners are given for information. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the decimator and its flow. None of these is built yet, so they are open in `signoff/pending`, as are the layout, the datasheet and the planted faults.
 
 ## Using it
 

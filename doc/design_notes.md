@@ -48,7 +48,7 @@ OTA1's common-mode pair must give each folding node only part of its current at 
 
 ## Settling of small steps
 
-The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 6 to 20 mV, where 0.1% of the step is 6 to 20 uV and the last microvolts of charge injection set the time. The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information. In the sign-off run of commit d8d7502 the largest steps (200 to 282 mV) settle in 84 to 119 ns, and the slowest small-step phases take up to 153 ns to reach 0.1% of their own step.
+The settling bench first reported the slowest of all active phases. The slowest were phases with steps of 6 to 20 mV, where 0.1% of the step is 6 to 20 uV and the last microvolts of charge injection set the time. The bench is defined on the largest step into the real load, so the measurement now times the phase with the largest step, and it still reports the slowest phase for information. In the sign-off run of commit d7af269 the largest steps settle in 83 to 121 ns, and the slowest small-step phases (7 to 25 mV) take up to 158 ns to reach 0.1% of their own step.
 
 ## Loop-gain operating point at 125 C
 
