@@ -6,7 +6,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := convert settle stability startup decision edges int2_block
 
-.PHONY: setup test signoff tables $(BENCHES) review trim trim-gain
+.PHONY: setup test signoff tables $(BENCHES) review trim
 
 setup: build/.setup
 
@@ -38,20 +38,15 @@ review: setup
 	$(SIM) decision --corner ss_cold --out $(REVIEW)/decision
 	$(SIM) edges --corner ff_hot --out $(REVIEW)/edges
 
-# offset trim at both end codes and at one code of each sign, zero input, typical corner
-TRIM_CODES := ofs_5=1 ofs_5=0,ofs_4=1 ofs_5=1,ofs_4=1 ofs_5=0,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1 ofs_5=1,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1
+# offset trim at both end codes and at one code of each sign with zero input, and gain trim
+# at one code of each sign at +0.25 of full scale, typical corner
+TRIM_RUNS := vin_diff=0,ofs_5=1 vin_diff=0,ofs_5=0,ofs_4=1 vin_diff=0,ofs_5=1,ofs_4=1 \
+    vin_diff=0,ofs_5=0,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1 \
+    vin_diff=0,ofs_5=1,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1 \
+    gain_4=1,gain_3=1 gain_4=0,gain_3=1
 
 trim: setup
-	for code in $(TRIM_CODES); do \
-	    $(SIM) convert --corner tt --at vin_diff=0 $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
-	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \
-	done; wait
-
-# gain trim at one code of each sign, +0.25 of full scale, typical corner
-GAIN_CODES := gain_4=1,gain_3=1 gain_4=0,gain_3=1
-
-trim-gain: setup
-	for code in $(GAIN_CODES); do \
+	for code in $(TRIM_RUNS); do \
 	    $(SIM) convert --corner tt $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
 	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \
 	done; wait

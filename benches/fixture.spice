@@ -33,7 +33,9 @@ rinp inp_src inp 500
 vinn inn_src 0 {vin_cm-vin_diff/2}
 rinn inn_src inn 500
 
-* trim pins through 1 kohm, codes as bits (mid-scale unless a run sets them)
+* trim pins through 1 kohm, codes as bits, mid-scale unless a run sets them
+.param ofs_5=1 ofs_4=0 ofs_3=0 ofs_2=0 ofs_1=0 ofs_0=0
+.param gain_4=1 gain_3=0 gain_2=0 gain_1=0 gain_0=0
 vofs5 ofs5_src 0 {vdd*ofs_5}
 rofs5 ofs5_src ofs5 1k
 vofs4 ofs4_src 0 {vdd*ofs_4}

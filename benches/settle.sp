@@ -6,10 +6,6 @@ fluxsd first integrator settling
 .param vdd=1.8 period=390.625n
 .param vin_cm=0.25 vin_diff=0.35 supply_start=1 ramp=1n
 
-* mid-scale trim codes
-.param ofs_5=1 ofs_4=0 ofs_3=0 ofs_2=0 ofs_1=0 ofs_0=0
-.param gain_4=1 gain_3=0 gain_2=0 gain_1=0 gain_0=0
-
 .control
 save v(clk) v(xdut.x1p) v(xdut.x1n)
 tran 0.2n 15.63u

@@ -95,7 +95,7 @@ Cases from a second reading of the plan
      - serious
      - Sign bit 1 raises the decoded offset (ofs5) and the gain (gain4), and 0 lowers them, as the port table states.
      - ``make trim`` gives the signed offset LSB from transistor runs at +16 and -16. The gain LSB on transistors and its use in the model are not run yet.
-     - Offset: +8.12 mV at code +16 and -8.36 mV at -16 (0.515 mV a step either way, from -0.12 mV at code 0), so sign bit 1 raises the reading as specified. Gain: the ``trim`` block bench gives +1.55% at code +15 and -1.55% at -15 at tt, so sign bit 1 raises the gain. On the whole modulator at tt with +0.25 of full scale, code +8 decodes 0.25183 and code -8 decodes 0.24780 (``make trim-gain`` at commit 73e7b47), so sign bit 1 raises the reading and the step is 0.101% between the two. Each decoded value carries about 0.05% of resolution, too coarse to tell the two signs' steps apart.
+     - Offset: +8.12 mV at code +16 and -8.36 mV at -16 (0.515 mV a step either way, from -0.12 mV at code 0), so sign bit 1 raises the reading as specified. Gain: the ``trim`` block bench gives +1.55% at code +15 and -1.55% at -15 at tt, so sign bit 1 raises the gain. On the whole modulator at tt with +0.25 of full scale, code +8 decodes 0.25183 and code -8 decodes 0.24780 (the gain codes of ``make trim``, run at commit 73e7b47 as a target of their own), so sign bit 1 raises the reading and the step is 0.101% between the two. Each decoded value carries about 0.05% of resolution, too coarse to tell the two signs' steps apart.
 
 Review of the first cut
 -----------------------

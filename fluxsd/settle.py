@@ -31,17 +31,21 @@ def settling_time(time, signal, start, end, tolerance):
     return points[last] + fraction * (points[last + 1] - points[last]) - start, step
 
 
-def worst_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-3, floor=0.005):
+def _phase_settling(time, clock, level, positive, negative, skip, tolerance):
     difference = positive - negative
     phases = active_phases(time, clock, level)
     if len(phases) <= skip:
         raise MeasureError(f"{len(phases)} complete active phases, {skip} are skipped")
-
     results = []
     for start, end in phases[skip:]:
         duration, step = settling_time(time, difference, start, end, tolerance)
-        if abs(step) >= floor:
-            results.append((duration, start, step))
+        results.append((duration, start, step))
+    return results
+
+
+def worst_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-3, floor=0.005):
+    results = [result for result in _phase_settling(time, clock, level, positive, negative, skip, tolerance)
+               if abs(result[2]) >= floor]
     if not results:
         raise MeasureError(f"no active phase after the first {skip} has a step of {floor * 1e3:g} mV or more")
     return max(results)
@@ -49,13 +53,5 @@ def worst_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-
 
 def largest_step_settling(time, clock, level, positive, negative, skip=4, tolerance=1e-3):
     """Settling of the active phase with the largest step, as the specification times it."""
-    difference = positive - negative
-    phases = active_phases(time, clock, level)
-    if len(phases) <= skip:
-        raise MeasureError(f"{len(phases)} complete active phases, {skip} are skipped")
-
-    results = [(abs(step), duration, start, step)
-               for start, end in phases[skip:]
-               for duration, step in [settling_time(time, difference, start, end, tolerance)]]
-    _, duration, start, step = max(results)
-    return duration, start, step
+    results = _phase_settling(time, clock, level, positive, negative, skip, tolerance)
+    return max(results, key=lambda result: abs(result[2]))
