@@ -48,7 +48,7 @@ xp1b p1 p1b vdd vss clockgen_inv wn=0.42 wp=0.84
 xd1a n1 m1 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1 $ 12 uA/um at L=1, nfet tt, for 0.3 ns of lag
 xd1b m1 k1 vdd vss clockgen_inv wn=1 wp=2
 xp1d k1 p1d vdd vss clockgen_inv wn=4 wp=8 $ fanout 15 into 30 um and 100 fF, FO4 0.13 ns at ss_cold
-xp1db p1d p1db vdd vss clockgen_inv wn=0.42 wp=0.84
+xp1db p1d p1db vdd vss clockgen_inv wn=3 wp=6 $ 40 um NMOS footer, its dummy and 100 fF
 
 * phase 2 drivers
 xa2 go2 n2 vdd vss clockgen_inv wn=1 wp=2

@@ -1,9 +1,9 @@
 * Switched-opamp first integrator
 
-.subckt integrator1 vdd vss inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 p2d p2db fbp fbn vbp1 vbpc1 vbnc1 vbn1
+.subckt integrator1 vdd vss inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 en enb fbp fbn vbp1 vbpc1 vbnc1 vbn1
 
 * OTA and common-mode sense
-xota vdd vss sump sumn x1p x1n vsense vcm p2d p2db vbp1 vbpc1 vbnc1 vbn1 ota1
+xota vdd vss sump sumn x1p x1n vsense vcm en enb vbp1 vbpc1 vbnc1 vbn1 ota1
 xcmfb x1p x1n vsense vcmo vcm p2 p1 vss cmfb
 
 * Cs1, 4 units of 375 fF per side; the P side feeds sumn, whose Ci1 drives x1p
