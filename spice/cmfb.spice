@@ -22,9 +22,4 @@ xm6 tn ps outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 xm7 bp ps vsense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xm8 bn ps vsense vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire estimates
-cw1 vsense vss 5f
-cw2 tp vss 2f
-cw3 tn vss 2f
-
 .ends cmfb

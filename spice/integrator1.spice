@@ -89,14 +89,4 @@ xcm4 cmn p2 sump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xpdp x1p p1d vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.83 kohm at 0.5 V, nfet switch at ss_hot, 2 ns with the 2.6 pF load
 xpdn x1n p1d vcmo vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates
-cw1 sump vss 20f
-cw2 sumn vss 20f
-cw3 x1p vss 40f
-cw4 x1n vss 40f
-cw5 lp vss 15f
-cw6 ln vss 15f
-cw7 rp vss 15f
-cw8 rn vss 15f
-
 .ends integrator1

@@ -80,4 +80,9 @@ cw8 cdln vss 2f
 cw9 x2p vss 6f
 cw10 x2n vss 6f
 
+* wire estimates of the cmfb instance; its inner nodes are reached by their hierarchical names
+cw11 vsense vss 5f
+cw12 xcmfb.tp vss 2f
+cw13 xcmfb.tn vss 2f
+
 .ends integrator2

@@ -87,14 +87,4 @@ xdump1 enb vbp1 enb enb sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=3
 xdums1 enb vsense enb enb sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ sized by simulation with the common-mode pair at tt
 xdumn1 en vbn1 en vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50 $ sized by simulation against the switched gate charge at tt
 
-* wire estimates
-cw1 outp vss 20f
-cw2 outn vss 20f
-cw3 foldp vss 10f
-cw4 foldn vss 10f
-cw5 inp vss 10f
-cw6 inn vss 10f
-cw7 vddo vss 30f
-cw8 tail vss 10f
-
 .ends ota1
