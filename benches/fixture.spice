@@ -23,8 +23,8 @@ vcmo0 vcmo_src 0 0.5
 rvcmo vcmo_src vcmo 50
 cvcmo vcmo 0 100p
 
-* clock with 1 ns edges through 50 ohm; first rising edge at 10 ns
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
+* clock with 1 ns edges through 50 ohm; first edge at 10 ns, falling when the clock starts high
+vclk clk_src 0 pulse({vdd*clock_start} {vdd*(1-clock_start)} 10n 1n 1n {period/2-1n} {period})
 rclk clk_src clk 50
 
 * input from a 500 ohm source on each side

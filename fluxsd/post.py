@@ -53,11 +53,14 @@ def settling(options):
                  data.column(node(options, "x1p")), data.column(node(options, "x1n")))
     duration, start, step = settle.largest_step_settling(*arguments, skip=options.skip, tolerance=options.tolerance)
     progress(f"largest step {step * 1e3:.1f} mV in the phase at {start * 1e9:.1f} ns settles in {duration * 1e9:.1f} ns")
-    slowest, start, step = settle.worst_settling(*arguments, skip=options.skip, tolerance=options.tolerance,
-                                                 floor=options.floor)
-    progress(f"for information: slowest phase, at {start * 1e9:.1f} ns with a step of {step * 1e3:.1f} mV, "
+    end = next(stop for begin, stop in settle.active_phases(*arguments[:3]) if begin == start)
+    excursion, lowest, highest = settle.phase_extremes(arguments[0], arguments[3], arguments[4], start, end)
+    slowest, slow_start, slow_step = settle.worst_settling(*arguments, skip=options.skip, tolerance=options.tolerance,
+                                                           floor=options.floor)
+    progress(f"for information: slowest phase, at {slow_start * 1e9:.1f} ns with a step of {slow_step * 1e3:.1f} mV, "
              f"takes {slowest * 1e9:.1f} ns")
-    return [("settle_ns", duration * 1e9)]
+    return [("settle_ns", duration * 1e9), ("step_mv", step * 1e3), ("first_excursion_mv", excursion * 1e3),
+            ("lowest_output_v", lowest), ("highest_output_v", highest)]
 
 
 def stability(options):
@@ -95,7 +98,16 @@ def start(options):
                                   first, second, reference, begin)
     progress(f"{len(errors)} whole cycles after the ramp, last common-mode error {errors[-1] * 1e3:.1f} mV"
              if len(errors) else "no whole cycle after the ramp")
-    return [("ready_cycles", startup.ready_cycles(errors, options.tolerance, options.hold))]
+    figures = [("ready_cycles", startup.ready_cycles(errors, options.tolerance, options.hold))]
+
+    # summing nodes against vcm at the end of each active phase
+    summing = (data.column(node(options, "sump")) + data.column(node(options, "sumn"))) / 2
+    summing_errors = startup.active_end_errors(time, data.column("v(clk)"), waves.half_supply(data, options.vdd),
+                                               summing, data.column(options.summing_reference), begin)
+    progress(f"summing-node common-mode error {summing_errors[0] * 1e3:.1f} mV in the first active phase, "
+             f"{summing_errors[-1] * 1e3:.1f} mV in the last")
+    figures.append(("summing_ready_cycles", startup.ready_cycles(summing_errors, options.tolerance, options.hold)))
+    return figures
 
 
 def parser():
@@ -123,6 +135,7 @@ def parser():
 
     command = commands.add_parser("startup", help="cycles until both common modes are ready")
     command.add_argument("--reference", default="v(vcmo)", help="reference vector or level in V")
+    command.add_argument("--summing-reference", default="v(vcm)", help="summing-node reference vector")
     command.add_argument("--tolerance", type=float, default=0.025, help="in V")
     command.add_argument("--hold", type=int, default=4, help="fewest good cycles at the end of the file")
     command.set_defaults(run=start)

@@ -55,3 +55,17 @@ def largest_step_settling(time, clock, level, positive, negative, skip=4, tolera
     """Settling of the active phase with the largest step, as the specification times it."""
     results = _phase_settling(time, clock, level, positive, negative, skip, tolerance)
     return max(results, key=lambda result: abs(result[2]))
+
+
+def phase_extremes(time, positive, negative, start, end):
+    """Wrong-way excursion of the differential output, and the single-ended output range, in one phase."""
+    points, difference = window(time, positive - negative, start, end)
+    step = difference[-1] - difference[0]
+    direction = 1.0 if step >= 0 else -1.0
+
+    # most negative travel against the step, zero when the output never moves the wrong way
+    excursion = min(0.0, float(np.min(direction * (difference - difference[0]))))
+    _, high_side = window(time, positive, start, end)
+    _, low_side = window(time, negative, start, end)
+    outputs = np.concatenate((high_side, low_side))
+    return excursion, float(outputs.min()), float(outputs.max())

@@ -29,6 +29,15 @@ def cycle_errors(time, clock, level, first_mode, second_mode, reference, begin, 
     return np.array(errors)
 
 
+def active_end_errors(time, clock, level, mode, reference, begin, lead=2e-9):
+    """Common-mode error at the end of the active phase (clock low) of every whole cycle after begin."""
+    rises = crossings(time, clock, level, "rising")
+    ends = rises[rises > begin][1:]
+    if not len(ends):
+        raise MeasureError("no complete active phase after the supply ramp")
+    return np.abs(interp(ends - lead, time, mode) - at(ends - lead, time, reference))
+
+
 def ready_cycles(errors, tolerance=0.025, hold=4):
     outside = np.nonzero(errors > tolerance)[0]
     ready = int(outside[-1]) + 1 if len(outside) else 0

@@ -21,5 +21,5 @@ done
 
 # Python packages, into the interpreter that the benches call
 echo "setup: installing Python packages"
-python3 -m pip install --quiet --disable-pip-version-check --no-input --no-cache-dir numpy pytest
+python3 -m pip install --quiet --disable-pip-version-check --no-input --no-cache-dir numpy pytest gdstk
 echo "setup: done"

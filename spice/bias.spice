@@ -51,35 +51,11 @@ xng vbp2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 p
 xpg1 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xpg2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
-* OTA1 line decoupling, about 10 pF each of MOS capacitance at the lines' own gate voltages
-xdp1 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58 $ about 1.4 pF each at the line's VGS, 0.72 to 0.82 of the full gate capacitance
-xdp2 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdp3 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdp4 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdp5 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdp6 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdp7 vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc1 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc2 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc3 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc4 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc5 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc6 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdpc7 vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn1 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58 $ about 1.4 pF each at the line's VGS, 0.72 to 0.82 of the full gate capacitance
-xdn2 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn3 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn4 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn5 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn6 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdn7 vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc1 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc2 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc3 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc4 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc5 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc6 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
-xdnc7 vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=6 nf=4 ad=5.8 as=8.7 pd=46 ps=58
+* OTA1 line decoupling, about 10 pF of MOS capacitance on each line at its own gate voltage
+xdp vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290 $ 10 um fingers, 0.72 to 0.82 of the full gate capacitance at the line's VGS
+xdpc vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290
+xdn vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290 $ 10 um fingers, 0.72 to 0.82 of the full gate capacitance at the line's VGS
+xdnc vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290
 
 * wire estimates
 cw1 vbp1 vss 50f

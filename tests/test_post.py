@@ -90,7 +90,9 @@ def test_stability_one_loop_fails(tmp_path):
 
 def test_startup(tmp_path):
     waves.write(tmp_path / "startup.txt", startup_waves(11, 17))
-    assert figures(post(tmp_path, "startup"))["ready_cycles"] == 17
+    values = figures(post(tmp_path, "startup"))
+    assert values["ready_cycles"] == 17
+    assert values["summing_ready_cycles"] == 30
     assert figures(post(tmp_path, "startup", "--reference", "0.5"))["ready_cycles"] == 17
 
 

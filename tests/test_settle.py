@@ -101,3 +101,26 @@ def test_largest_step_too_few_phases_fails():
     time, clk, positive, negative = integrator([(0.2, 10e-9)] * 3)
     with pytest.raises(waves.MeasureError, match="skipped"):
         settle.largest_step_settling(time, clk, VDD / 2, positive, negative)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wrong_way_kick_and_range(sign):
+    # a kick of 80 mV against a 200 mV step decays in 5 ns, then the output settles
+    time = np.arange(0, 200e-9, STEP)
+    difference = sign * (0.2 * (1 - np.exp(-time / 20e-9)) - 0.28 * (1 - np.exp(-time / 1e-9)) * np.exp(-time / 5e-9))
+    positive, negative = 0.5 + difference / 2, 0.5 - difference / 2
+    excursion, lowest, highest = settle.phase_extremes(time, positive, negative, 0.0, time[-1])
+    kick = np.min(sign * difference)
+    print(f"sign {sign}: excursion {excursion * 1e3:.1f} mV, outputs {lowest:.3f} to {highest:.3f} V")
+    assert excursion == pytest.approx(kick, rel=1e-6)
+    assert -0.15 < excursion < -0.05
+    assert lowest == pytest.approx(0.5 - np.max(np.abs(difference)) / 2, abs=1e-6)
+    assert highest == pytest.approx(0.5 + np.max(np.abs(difference)) / 2, abs=1e-6)
+
+
+def test_no_wrong_way_kick():
+    time = np.arange(0, 200e-9, STEP)
+    difference = 0.2 * (1 - np.exp(-time / 20e-9))
+    excursion, lowest, highest = settle.phase_extremes(time, 0.5 + difference / 2, 0.5 - difference / 2, 0.0, time[-1])
+    assert excursion == 0.0
+    assert highest == pytest.approx(0.5 + difference[-1] / 2, abs=1e-6)

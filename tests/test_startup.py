@@ -16,7 +16,7 @@ def clock(time, edge=1e-9):
     return np.interp(phase, [0, edge, PERIOD / 2, PERIOD / 2 + edge, PERIOD], [0, VDD, VDD, 0, 0])
 
 
-def startup_waves(first_ready, second_ready, cycles=50, late=None):
+def startup_waves(first_ready, second_ready, cycles=50, late=None, summing_ready=30):
     time = np.arange(0, FIRST_CYCLE + cycles * PERIOD, 0.5e-9)
     phase = time % PERIOD
 
@@ -30,6 +30,10 @@ def startup_waves(first_ready, second_ready, cycles=50, late=None):
     # disturb each one just before the other's sampling edge
     first[(phase > PERIOD / 2 - 10e-9) & (phase < PERIOD / 2)] = 0.8
     second[phase > PERIOD - 10e-9] = 0.2
+
+    # summing nodes reach vcm in the active phase of their ready cycle and float away while the clock is high
+    summing = np.where(time < FIRST_CYCLE + (summing_ready + 0.5) * PERIOD, 0.37, 0.26)
+    summing[(phase > 20e-9) & (phase < PERIOD / 2 - 20e-9)] = 0.45
     return {
         "time": time,
         "v(clk)": clock(time),
@@ -37,6 +41,8 @@ def startup_waves(first_ready, second_ready, cycles=50, late=None):
         "v(x1p)": first + 0.1, "v(x1n)": first - 0.1,
         "v(x2p)": second - 0.05, "v(x2n)": second + 0.05,
         "v(vcmo)": np.full_like(time, 0.5),
+        "v(sump)": summing + 0.03, "v(sumn)": summing - 0.03,
+        "v(vcm)": np.full_like(time, 0.25),
     }
 
 
@@ -88,3 +94,27 @@ def test_supply_never_settles_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(waves.MeasureError, match="final value"):
         startup.ramp_end(time, np.zeros_like(time))
+
+
+@pytest.mark.parametrize("ready", [12, 33])
+def test_summing_nodes_counted_at_active_phase_end(ready):
+    columns = startup_waves(11, 17, summing_ready=ready)
+    time = columns["time"]
+    begin = startup.ramp_end(time, columns["v(vdd)"])
+    summing = (columns["v(sump)"] + columns["v(sumn)"]) / 2
+    errors = startup.active_end_errors(time, columns["v(clk)"], VDD / 2, summing, columns["v(vcm)"], begin)
+    print(f"summing errors {errors[:3]} ... {errors[-3:]}")
+    assert errors[0] == pytest.approx(0.12)
+    assert errors[-1] == pytest.approx(0.01)
+    assert startup.ready_cycles(errors) == ready
+    assert measure(columns) == 17
+
+
+def test_summing_nodes_never_ready_fail():
+    columns = startup_waves(11, 17, summing_ready=60)
+    time = columns["time"]
+    begin = startup.ramp_end(time, columns["v(vdd)"])
+    summing = (columns["v(sump)"] + columns["v(sumn)"]) / 2
+    errors = startup.active_end_errors(time, columns["v(clk)"], VDD / 2, summing, 0.25, begin)
+    with pytest.raises(waves.MeasureError, match="within"):
+        startup.ready_cycles(errors)
