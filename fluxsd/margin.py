@@ -29,7 +29,8 @@ def unity_crossings(frequency, real, imaginary):
         fraction = level[index] / (level[index] - level[index + 1])
         log_frequency = np.log(frequency[index]) + fraction * np.log(frequency[index + 1] / frequency[index])
         angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        results.append((float(np.exp(log_frequency)), 180 + angle))
+        # a phase that rose past 0 deg is as far from -180 deg as one that fell past -360 deg
+        results.append((float(np.exp(log_frequency)), (180 + angle + 180) % 360 - 180))
     if not results:
         raise MeasureError(f"loop gain never crosses 1 up to {frequency[-1]:.3g} Hz")
     return results

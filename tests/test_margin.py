@@ -78,3 +78,16 @@ def test_no_crossing_fails():
     frequency = np.logspace(0, 4, 41)
     with pytest.raises(waves.MeasureError, match="never crosses"):
         margin.worst_margin(frequency, *two_pole(1000, 10e3, 20e6, frequency))
+
+
+@pytest.mark.parametrize("lead, expected", [(170, -10), (190, 10)])
+def test_margin_folded_into_half_turn(lead, expected):
+    # a phase that climbs to +170 deg at the crossing is -10 deg of margin, not 350
+    frequency = np.logspace(3, 9, 301)
+    magnitude = 10 ** np.interp(np.log10(frequency), [3, 6, 9], [2, 0, -2])
+    phase = np.radians(np.interp(np.log10(frequency), [3, 4, 5.5, 9], [0, 0, lead, lead]))
+    loop = magnitude * np.exp(1j * phase)
+    phase_margin, unity = margin.worst_margin(frequency, loop.real, loop.imag)
+    print(f"phase {lead} deg at the crossing: margin {phase_margin:.1f} deg")
+    assert unity == pytest.approx(1e6, rel=0.02)
+    assert phase_margin == pytest.approx(expected, abs=1)
