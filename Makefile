@@ -5,8 +5,9 @@ CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 BENCHES := convert settle stability startup decision edges int2_block
+GDS := build/gds/integrator1.gds
 
-.PHONY: setup test signoff tables $(BENCHES) review trim
+.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) review trim
 
 setup: build/.setup
 
@@ -17,19 +18,48 @@ build/.setup: scripts/setup.sh pyproject.toml
 test: setup
 	$(PYTHON) -m pytest
 
-$(BENCHES): setup
+# the drawn first integrator, which every bench of the modulator simulates extracted
+gds: $(GDS)
+
+$(GDS): layout/integrator1.py build/.setup
+	$(PYTHON) layout/integrator1.py
+
+picture: $(GDS)
+	$(PYTHON) layout/picture.py $(GDS) doc/integrator1_layout.png
+
+$(BENCHES): setup $(GDS)
 	$(SIM) $@ --corner $(CORNER)
 
-signoff: setup
+signoff: setup $(GDS)
 	signoff run $(CONFIG)
+	signoff run signoff/integrator1.toml
 
 tables: setup
 	$(PYTHON) -m sizing.build
 
+# each block's shortest bench at the crossings of the specification's ranges; results are in doc/design_notes.md
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold,ss_hot_lowrc,ff_hot_highrc
+
+crossings: setup $(GDS)
+	for bench in stability decision edges int2_block trim settle startup; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; \
+	done
+
+# the conversion at the sign-off step and at half of it: end-of-phase values before the bit
+# streams part, and the decoded values
+ACCURACY := build/accuracy
+
+accuracy: setup $(GDS)
+	$(SIM) convert --corner $(CORNER) --out $(ACCURACY)/step & \
+	$(SIM) convert --corner $(CORNER) --at sim_step=2.5n --out $(ACCURACY)/half & \
+	wait
+	$(PYTHON) -m fluxsd.accuracy $(ACCURACY)/half/spec/convert/$(CORNER)_sim_step_2.5n/convert.txt \
+	    $(ACCURACY)/step/spec/convert/$(CORNER)/convert.txt
+
 # runs for the design review's findings; results are recorded in doc/design_review.rst
 REVIEW := build/review
 
-review: setup
+review: setup $(GDS)
 	$(SIM) convert --corner ss_cold --at vin_cm=0.1 --out $(REVIEW)/convert_low_cm
 	$(SIM) convert --corner ff_hot --at vin_cm=0.45 --out $(REVIEW)/convert_high_cm
 	$(SIM) settle --corner ss_hot,ss_cold --out $(REVIEW)/settle
@@ -45,7 +75,7 @@ TRIM_RUNS := vin_diff=0,ofs_5=1 vin_diff=0,ofs_5=0,ofs_4=1 vin_diff=0,ofs_5=1,of
     vin_diff=0,ofs_5=1,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1 \
     gain_4=1,gain_3=1 gain_4=0,gain_3=1
 
-trim: setup
+trim: setup $(GDS)
 	for code in $(TRIM_RUNS); do \
 	    $(SIM) convert --corner tt $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
 	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \

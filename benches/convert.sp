@@ -4,6 +4,8 @@ fluxsd conversion of a DC input
 
 .param vdd=1.8 period=390.625n clock_start=0
 .param vin_cm=0.25 vin_diff=0.125 supply_start=1 ramp=1n
+.param sim_step=5n sim_stop=156.27u
+.csparam sim_step={sim_step} sim_stop={sim_stop}
 
 * Start from reset states, with the bit low and the second integrator 0.1 V below
 * zero, so that the first decision, after the low bit's feedback, is no tie. Switched
@@ -18,7 +20,7 @@ fluxsd conversion of a DC input
 
 .control
 save v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n)
-tran 5n 156.27u
+tran $&sim_step $&sim_stop
 set wr_singlescale
 set wr_vecnames
 wrdata convert.txt v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n)
