@@ -82,7 +82,7 @@ cw6b bit2 0 20f
 .control
 set num_threads=1
 save v(vdd) v(lat1) v(ready1) v(p2da) v(bit1) v(lat2) v(ready2) v(p2db) v(bit2)
-tran 0.1n 1650n
+tran 0.02n 1650n
 let half = v(vdd)[0]/2
 let failed = 0
 

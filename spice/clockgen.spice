@@ -23,12 +23,13 @@ xpc out c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 
 * Set the non-overlap gap with long-channel stages, which cost little
 * switching charge. L lies between the table rows (12 uA/um at L=1 and
-* 7.4 uA/um at L=2, nfet tt) and was trimmed for 4.3 ns at ff_hot.
+* 7.4 uA/um at L=2, nfet tt) and was trimmed for 4.3 ns at ff, 1.98 V and
+* -40 C, where these stages are fastest (5.6 ns at ff_hot).
 .subckt clockgen_gap in out vdd vss
-x1 in d1 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
-x2 d1 d2 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
-x3 d2 d3 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
-x4 d3 out vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.6
+x1 in d1 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.85
+x2 d1 d2 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.85
+x3 d2 d3 vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.85
+x4 d3 out vdd vss clockgen_inv wn=0.42 wp=0.84 l=1.85
 .ends clockgen_gap
 
 .subckt clockgen vdd vss clk bit bitb ready p1 p1b p1d p1db p2 p2b p2d p2db lat fbp fbn d2p d2n
