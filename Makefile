@@ -4,10 +4,11 @@ CONFIG := signoff/fluxsd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := convert settle stability startup decision edges int2_block
+BENCHES := convert settle stability startup edges offset trim
+BLOCK_BENCHES := decision int2_block
 GDS := build/gds/integrator1.gds
 
-.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) review trim
+.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) $(BLOCK_BENCHES) review trim-codes
 
 setup: build/.setup
 
@@ -29,6 +30,9 @@ picture: $(GDS)
 
 $(BENCHES): setup $(GDS)
 	$(SIM) $@ --corner $(CORNER)
+
+$(BLOCK_BENCHES): setup $(GDS)
+	signoff sim benches/blocks.toml $@ --corner $(CORNER)
 
 signoff: setup $(GDS)
 	signoff run $(CONFIG)
@@ -65,7 +69,7 @@ review: setup $(GDS)
 	$(SIM) settle --corner ss_hot,ss_cold --out $(REVIEW)/settle
 	$(SIM) stability --corner ss_hot --at ota1_swing=0.123 --out $(REVIEW)/ota1_high
 	$(SIM) stability --corner ss_hot --at ota1_swing=-0.123 --out $(REVIEW)/ota1_low
-	$(SIM) decision --corner ss_cold --out $(REVIEW)/decision
+	signoff sim benches/blocks.toml decision --corner ss_cold --out $(REVIEW)/decision
 	$(SIM) edges --corner ff_hot --out $(REVIEW)/edges
 
 # offset trim at both end codes and at one code of each sign with zero input, and gain trim
@@ -75,7 +79,7 @@ TRIM_RUNS := vin_diff=0,ofs_5=1 vin_diff=0,ofs_5=0,ofs_4=1 vin_diff=0,ofs_5=1,of
     vin_diff=0,ofs_5=1,ofs_4=1,ofs_3=1,ofs_2=1,ofs_1=1,ofs_0=1 \
     gain_4=1,gain_3=1 gain_4=0,gain_3=1
 
-trim: setup $(GDS)
+trim-codes: setup $(GDS)
 	for code in $(TRIM_RUNS); do \
 	    $(SIM) convert --corner tt $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
 	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \

@@ -68,40 +68,42 @@ xcref3 cref_right cref_left sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55
 xcref4 cref_right cref_left sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55
 vcref cref_right 0 0.25
 
+.options klu
+
 .control
 echo "trim: charge of Cs1 for a 0.25 V step, then each code"
 
-* measure the fourth cycle's phase 2
-tran 0.1n 1.6u
-meas tran qref integ i(vcref) from=1.3672e-06 to=1.5625e-06
+* measure the third cycle's phase 2
+tran 0.1n 1.2u
+meas tran qref integ i(vcref) from=9.7656e-07 to=1.1719e-06
 set qref_kept = $&qref
-meas tran qp0 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+meas tran qp0 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qp0_kept = $&qp0
-meas tran qn0 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qn0 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qn0_kept = $&qn0
 
 * offset code +1 and +31 (sign 1), -31 (sign 0)
 alter vofs5 dc = 1.8
 alter vofs0 dc = 1.8
-tran 0.1n 1.6u
-meas tran qp1 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+tran 0.1n 1.2u
+meas tran qp1 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qp1_kept = $&qp1
-meas tran qn1 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qn1 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qn1_kept = $&qn1
 alter vofs4 dc = 1.8
 alter vofs3 dc = 1.8
 alter vofs2 dc = 1.8
 alter vofs1 dc = 1.8
-tran 0.1n 1.6u
-meas tran qp31 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+tran 0.1n 1.2u
+meas tran qp31 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qp31_kept = $&qp31
-meas tran qn31 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qn31 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qn31_kept = $&qn31
 alter vofs5 dc = 0
-tran 0.1n 1.6u
-meas tran qpm31 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+tran 0.1n 1.2u
+meas tran qpm31 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qpm31_kept = $&qpm31
-meas tran qnm31 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qnm31 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qnm31_kept = $&qnm31
 
 * gain code +15 (sign 1) and -15 (sign 0), offset back at zero
@@ -116,16 +118,16 @@ alter vgain3 dc = 1.8
 alter vgain2 dc = 1.8
 alter vgain1 dc = 1.8
 alter vgain0 dc = 1.8
-tran 0.1n 1.6u
-meas tran qgp15 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+tran 0.1n 1.2u
+meas tran qgp15 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qgp15_kept = $&qgp15
-meas tran qgn15 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qgn15 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qgn15_kept = $&qgn15
 alter vgain4 dc = 0
-tran 0.1n 1.6u
-meas tran qgpm15 integ i(vsump) from=1.3672e-06 to=1.5625e-06
+tran 0.1n 1.2u
+meas tran qgpm15 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qgpm15_kept = $&qgpm15
-meas tran qgnm15 integ i(vsumn) from=1.3672e-06 to=1.5625e-06
+meas tran qgnm15 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qgnm15_kept = $&qgnm15
 
 * bring the kept charges back, since each analysis starts a plot of its own
