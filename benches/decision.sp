@@ -136,6 +136,7 @@ if failed > 0
 else
   print decision_10uv_ns margin_10uv_ns wrong_10uv decision_1mv_ns margin_1mv_ns wrong_1mv
 end
+rusage time
 .endc
 
 .end

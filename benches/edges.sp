@@ -132,6 +132,7 @@ else
   let quantizer_ua = -iquant * 1e6
   print bit_after_p1d_ns bit_after_d2_ns gap_p1_p2_ns gap_p2_p1_ns clk_to_p2d_ns clockgen_ua quantizer_ua
 end
+rusage time
 .endc
 
 .end

@@ -109,6 +109,7 @@ print int2_settle_up_ns int2_settle_down_ns
 meas tran isupply avg i(vsupply) from=1953.125n to=2343.75n
 let int2_supply_ua = -isupply * 1e6
 print int2_supply_ua
+rusage time
 .endc
 
 .end

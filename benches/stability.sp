@@ -272,5 +272,6 @@ let im_cmfb2 = imag({$s2plot4}.s2tc)
 set wr_singlescale
 set wr_vecnames
 wrdata stability.txt re_ota1 im_ota1 re_ota2 im_ota2 re_cmfb1 im_cmfb1 re_cmfb2 im_cmfb2
+rusage time
 .endc
 .end

@@ -156,5 +156,6 @@ let trim_cm_charge_fc = 1e15 * ((qp31 + qn31) - (qp0 + qn0))
 let gain_plus15_pct = 100 * ((qgp15 - qgn15) - (qp0 - qn0)) / (2 * abs(qref))
 let gain_minus15_pct = 100 * ((qgpm15 - qgnm15) - (qp0 - qn0)) / (2 * abs(qref))
 print cs1_pf offset_zero_mv offset_lsb_mv offset_plus31_mv offset_minus31_mv offset_end_step_ratio trim_cm_charge_fc gain_plus15_pct gain_minus15_pct
+rusage time
 .endc
 .end
