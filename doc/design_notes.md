@@ -61,3 +61,67 @@ The second review of the first cut showed that one 5/1 reference unit set all of
 ## Trim range across capacitor corners
 
 The trim units are 1.0 by 1.2 um, small enough that the MIM model's edge term changes their value more than Cs1's across corners. The offset range is 16.0 mV at tt, 13.8 mV at ff_hot (low capacitance) and 18.3 mV at the slow corners (high capacitance), and the gain range 1.34% to 1.76%. Both still cover the untrimmed budgets of 10 mV and 1%.
+
+## Wrong-way kick of the DAC charge
+
+OTA1 was switched on by the same delayed phase 2 that closes the DAC plate switches, so the review of the first cut took the wrong-way jump of its output at the start of the largest-step phase (-353 mV differential at ss_hot, then a slew to +211 mV) for a turn-on race. OTA1 now runs while p1d is low (en from p1db, enb from p1d), so it is on and holding its restored output about 7 ns before the right-plate and DAC switches close. The kick stayed: -337 mV at ss_hot on the schematic with the held-state settling bench, against -323 mV with the old enable. Its cause is the DAC charge itself. Cs1 delivers about 0.6 pC a side through switches with a 1 ns time constant, far faster than OTA1 can follow with its 50 uA tail, so the summing nodes jump by about 0.4 V differential and the outputs follow them through Ci1 until OTA1 has slewed the charge across. DAC switches a quarter as wide (w=1) cut the kick to -255 mV but stretched the settling from 117 to 131 ns at ss_hot, so the switches stay 4 um wide. Settling of the largest step is 117.3 ns at ss_hot on the schematic (settle at commit a2a183c), within the 150 ns limit and 2.7 ns inside the 120 ns stretch row. The new enable also moved the order of OTA1's switches: the PMOS header now turns on one inverter delay before the NMOS footer, so at turn-on both outputs rise together, to 1.0 V at ff_hot. Driving the footer from p1b, ahead of the header, held that rise to 0.77 V but let the outputs dip to 0.28 V one nanosecond earlier, with the same settling time, so the simpler wiring was kept.
+
+## Settling bench from held states
+
+The settling bench ran 40 cycles at a 0.2 ns step to reach one large step in cycle 35. It now starts in phase 1 with `.ic` states on the summing nodes (x1 = 0.05 V held in Ci1), the second integrator (-0.1 V) and the comparator gates, so that the first active phase takes the loop's largest step at 0.7 of full scale (about 220 mV differential against a feedback of -1). An operating point leaves every switched capacitor at an arbitrary charge, and three of them had to be set for the first phase to be a normal one: Cs1's shorted right plates (otherwise a common-mode charge of about 0.5 pC reached the summing nodes with the DAC charge), the common-mode sense nodes of both OTAs (otherwise OTA1's output common mode sat at 0.64 V for several cycles), and the comparator gates (otherwise the first decision was arbitrary). At ss_hot the 40-cycle run of the old deck on the same circuit gives 118.9 ns for a 195 mV step and the held-state bench 120.0 ns for 220 mV, and at half the step (0.1 ns) the held-state bench gives 119.99 ns.
+
+## Cost of the conversion run
+
+The 400-cycle conversion took about 820 s of ngspice analysis at tt on this machine (82 s for 40 cycles with eight runs sharing the cores). Device evaluation is three quarters of it, and four to five Newton iterations at each of about 200 time points a cycle, most of them at the clock edges. With KLU, 40 cycles took 48 s at a 2 ns step and 40 s at 5 ns, against 82 s with the default solver at 1 ns, and a 10 ns step saved nothing more. The 28 decoupling units of OTA1's bias lines became four 28-finger devices with the same 10 um fingers, which gave the same end-of-phase values to 0.02 uV and saved 5%. Device bypass saved another 25% but moved the floating summing nodes by several millivolts at random steps, so it is not used, and neither is a looser truncation tolerance (trtol=10, 10% faster), which parted the bit streams within three cycles. Leaving out both trim blocks would have saved 22%, which is why the trims' cost is noted here. Each 40-cycle comparison starts from the same held states as the conversion bench, with the comparator latch and the second integrator set, because an operating point left the latch metastable and the first bit then depended on the step.
+
+## Drawing the first integrator
+
+The first integrator is drawn by `layout/integrator1.py` (248.15 by 190.97 um, 47,388 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
+- The load row's end dummies had their source and drain shorted but their gates on vddo, so LVS kept them as devices (16 against 14 PMOS). Each dummy gate is now tied to its own diffusion.
+- Neighbouring 0.15 um fingers had poly pads of one net 0.17 um apart (poly.2). They are one poly bar now.
+- The via3 grid of the small MIM units sat 50 nm from the metal 4 edge (m4.3, met4.3). It is inset by 0.5 um.
+- A spine's via3 landed on its own stub's via3 and made an oversized cut (via3.1_b). Spines avoid every metal 4 shape now.
+- The inner dummy capacitors had no metal 3 plate under them (capm.11). Every dummy has its plate.
+- Top plates wider than 3 um need 0.4 um to a strip that crosses them, not 0.3 um (m4.5ab, met4.5b). The plates are 0.1 um narrower.
+- A single band of capacitors made 447 um buses with 45 fF between the summing nodes and 60 fF between the outputs. The array is folded to 4 rows of 13 with the columns paired (P P N N), which brings the output coupling to 19 fF.
+
+Extraction adds 10 to 14 ns to the settling of the largest step. Zeroing one group of extracted capacitors at a time at tt gave about 6 ns for Ci1's bottom plates to the substrate (about 130 fF an output, fixed by the MIM orientation), about 3 ns for the MIM fringe that Magic adds (5% on Ci1 and on Cs1, so their ratio holds to 0.5%), and about 2.6 ns for the summing-node wiring (about 100 fF a node). The clock lines couple at most 0.2 fF onto a summing node. The layout also carries 46 shorted dummy transistors, which LVS drops and the extracted netlist keeps.
+
+## Corner crossings
+
+Each block's shortest bench was run once at five crossings of the specification's ranges beyond the sign-off corners: ss_cold_hv (ss, 1.98 V, -40 C, high R and C), ff_hot_lv (ff, 1.62 V, 125 C, low R and C), ff_cold (ff, 1.98 V, -40 C, low R and C), ss_hot_lowrc (ss, 1.62 V, 125 C, low R and C) and ff_hot_highrc (ff, 1.98 V, 125 C, high R and C). `benches/crossings.toml` adds these corners to the project's benches and runs outside CI (`make crossings`). The figures below are from the schematic of commit a2a183c, made by `signoff sim benches/crossings.toml BENCH --corner NAME`, except where a row names a later run.
+
+The non-overlap gap missed its 4 ns at ff_cold (3.33 ns), because the long-channel gap inverters are faster cold than hot at 1.98 V and had been trimmed at ff_hot. With L = 1.85 um instead of 1.6 um the gap is 4.30 ns at ff_cold and 5.62 ns at ff_hot (`signoff sim benches/crossings.toml edges --corner ff_cold,ff_hot` at commit e092384), and p2d comes 1.0 to 2.3 ns later, which the first integrator's settling carries. The gap is now a row at ff_hot in the sign-off configuration and at ff_cold in the crossing configuration. The quantizer bench gave wrong 1 mV decisions at ff_hot and ff_hot_highrc with its 0.1 ns step; at 0.02 ns they are right at every corner, so the bench now runs at 0.02 ns. One 10 uV decision in two stays wrong at every ff corner even at 0.01 ns, which points to about 10 uV of comparator offset or hysteresis. That is not traced further, because the two integrators ahead of the quantizer shape it like quantization error.
+
+| Bench | Figure | ss_cold_hv | ff_hot_lv | ff_cold | ss_hot_lowrc | ff_hot_highrc | Limit | Result |
+|---|---|---|---|---|---|---|---|---|
+| stability | OTA1 phase margin (deg) | 89.7 | 89.5 | 88.2 | 90.1 | 89.8 | at least 55 | met |
+| stability | OTA2 phase margin (deg) | 84.9 | 77.1 | 80.3 | 76.0 | 82.6 | at least 55 | met |
+| stability | OTA1 common-mode loop phase margin (deg) | 90.3 | 90.8 | 90.1 | 90.7 | 90.6 | at least 55 | met |
+| stability | OTA2 common-mode loop phase margin (deg) | 87.1 | 84.2 | 85.2 | 83.6 | 86.5 | at least 55 | met |
+| stability | OTA1 loop gain at 1 Hz (dB) | 55.7 | 49.4 | 54.8 | 52.1 | 50.1 | 60 planned, no row | below plan |
+| decision | ready before p2d, 10 uV (ns) | 3.04 | 5.52 | 2.51 | 6.03 | 3.38 | above 0 | met |
+| decision | ready before p2d, 1 mV (ns) | 3.24 | 5.32 | 2.86 | 6.37 | 3.57 | above 0 | met |
+| decision | wrong bits of 2, 1 mV, 0.02 ns step | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| decision | wrong bits of 2, 10 uV, 0.02 ns step | 0 | 1 | 1 | 0 | 1 | 0 | missed at ff corners |
+| edges | gap, p1 and p1d low to p2 high (ns) | 4.10 | 6.04 | 3.33 | 7.59 | 4.31 | at least 4 | missed at ff_cold, mended |
+| edges | gap, p2 and p2d low to p1 high (ns) | 4.10 | 6.05 | 3.33 | 7.58 | 4.31 | at least 4 | missed at ff_cold, mended |
+| edges | bit change after p1d falls (ns) | 0.99 | 1.15 | 0.72 | 1.57 | 0.83 | above 0 | met |
+| int2_block | c, d | 0.4998, 0.1000 | 0.4996, 0.1001 | 0.4998, 0.1000 | 0.4995, 0.1001 | 0.4996, 0.1000 | 1/2, 1/10 | as planned |
+| int2_block | settling to 1%, rising step (ns) | 73.5 | 74.1 | 54.9 | 72.4 | 99.7 | 150 planned | met |
+| trim | mean step at +31 over the step at +1 | 1.044 | 1.070 | 1.074 | 1.083 | 1.046 | 0.9 to 1.1 | met |
+| trim | common-mode charge at +31 (fC) | 0.05 | 0.04 | 0.22 | -0.02 | 0.18 | -2 to 2 | met |
+| trim | offset at code +31 (mV) | 18.34 | 13.86 | 13.88 | 13.83 | 18.29 | 12 to 20 | met |
+| trim | gain at code +15 (%) | 1.77 | 1.34 | 1.35 | 1.33 | 1.77 | 1.2 to 2.0 | met |
+
+The first integrator's settling and the start-up bench were not run at the crossings.
+
+## Untrimmed offset and OTA1's swing under mismatch
+
+The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over four cycles against the bit (a version that fitted six cycles gave figures within 0.003 mV of it at tt). Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
+
+A temperature cannot be a parameter that alterparam changes in these decks. The run's `.temp` wins over `.option temp`, and a `.if` in a deck stops ngspice on the kit's undefined parameters. A bench that sweeps temperature inside one session must use `option temp` after each `reset`.
+
+## Phase margin past a half turn
+
+A planted fault that left out one of OTA2's Miller capacitors gave an OTA2 phase margin of 350.9 deg at tt, which met the 55 deg row. The loop's phase had climbed past 0 deg at the crossing instead of falling past -180 deg, and the measurement added 180 deg without folding. Margins are now folded into -180 to +180 deg, so that loop reads -9.1 deg.
