@@ -14,7 +14,7 @@ fluxsd first integrator offset and swing
 * so set it with 'option temp' after each reset.
 .param vdd=1.8 period=390.625n
 .param vin_cm=0.25 vin_diff=0
-.param bit0=1 bit1=0 bit2=1 bit3=0 bit4=1 bit5=0
+.param bit0=1 bit1=0 bit2=1 bit3=0
 .param x1_start=0.05 x2_start=0
 .param ofs_5=1 ofs_4=0 ofs_3=0 ofs_2=0 ofs_1=0 ofs_0=0
 .param gain_4=1 gain_3=0 gain_2=0 gain_1=0 gain_0=0
@@ -58,17 +58,13 @@ vbit bit_src 0 pwl(0 {vdd*(1-bit0)}
 + {period/2+13n} {vdd*(1-bit0)} {period/2+14n} {vdd*bit0}
 + {period/2+13n+1*period} {vdd*bit0} {period/2+14n+1*period} {vdd*bit1}
 + {period/2+13n+2*period} {vdd*bit1} {period/2+14n+2*period} {vdd*bit2}
-+ {period/2+13n+3*period} {vdd*bit2} {period/2+14n+3*period} {vdd*bit3}
-+ {period/2+13n+4*period} {vdd*bit3} {period/2+14n+4*period} {vdd*bit4}
-+ {period/2+13n+5*period} {vdd*bit4} {period/2+14n+5*period} {vdd*bit5})
++ {period/2+13n+3*period} {vdd*bit2} {period/2+14n+3*period} {vdd*bit3})
 rbit bit_src bit 1k
 vbitb bitb_src 0 pwl(0 {vdd*bit0}
 + {period/2+13n} {vdd*bit0} {period/2+14n} {vdd*(1-bit0)}
 + {period/2+13n+1*period} {vdd*(1-bit0)} {period/2+14n+1*period} {vdd*(1-bit1)}
 + {period/2+13n+2*period} {vdd*(1-bit1)} {period/2+14n+2*period} {vdd*(1-bit2)}
-+ {period/2+13n+3*period} {vdd*(1-bit2)} {period/2+14n+3*period} {vdd*(1-bit3)}
-+ {period/2+13n+4*period} {vdd*(1-bit3)} {period/2+14n+4*period} {vdd*(1-bit4)}
-+ {period/2+13n+5*period} {vdd*(1-bit4)} {period/2+14n+5*period} {vdd*(1-bit5)})
++ {period/2+13n+3*period} {vdd*(1-bit2)} {period/2+14n+3*period} {vdd*(1-bit3)})
 rbitb bitb_src bitb 1k
 vready ready_src 0 pulse({vdd} 0 15n 1n 1n {period/2-2n} {period})
 rready ready_src ready 1k
@@ -120,7 +116,7 @@ cw6 sumn 0 10f
 
 .control
 save v(x1p) v(x1n) v(bit) v(xint1.xota.foldn) v(xint1.xota.foldp)
-tran 5n 2.36u
+tran 5n 1.58u
 
 * clock period, as .param period
 let period = 390.625n
@@ -135,7 +131,7 @@ let vdsn = v(x1n) - v(xint1.xota.foldn)
 let vdsp = v(x1p) - v(xint1.xota.foldp)
 let margin = (vdsn + vdsp - abs(vdsn - vdsp)) / 2 - 0.13
 
-* Fit the steps of x1 as s = g u - g b (vrefp - vrefn) over cycles 2 to 5, b = +1 or -1
+* Fit the steps of x1 as s = g u - g b (vrefp - vrefn) over cycles 2 and 3, b = +1 or -1
 * for the bit. The run starts from a known state that puts x1 about zero, so Ci1's leak
 * through OTA1's finite gain, which moves each step by a fraction of x1, averages out.
 let when = 10.5n + 2 * period - 1n
@@ -157,7 +153,7 @@ let cm_sum = 0
 
 * read each cycle
 let cycle = 2
-while cycle < 6
+while cycle < 4
   let fall = 10.5n + (cycle + 0.5) * period
   let when = 10.5n + (cycle + 1) * period - 1n
   let settled = fall + 150n

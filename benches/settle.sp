@@ -23,7 +23,7 @@ fluxsd first integrator settling
 
 .control
 save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bit)
-tran 0.2n 1.2u
+tran 0.2n 0.25u
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bit)

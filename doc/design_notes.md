@@ -118,7 +118,7 @@ The first integrator's settling and the start-up bench were not run at the cross
 
 ## Untrimmed offset and OTA1's swing under mismatch
 
-The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over four cycles against the bit (a version that fitted six cycles gave figures within 0.003 mV of it at tt). Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
+The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over two cycles against the bit. Fitting four cycles instead moved the offset of each of three mismatch samples at tt by at most 0.1 mV and the cascode margin at ss_hot by 0.2 mV. Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
 
 A temperature cannot be a parameter that alterparam changes in these decks. The run's `.temp` wins over `.option temp`, and a `.if` in a deck stops ngspice on the kit's undefined parameters. A bench that sweeps temperature inside one session must use `option temp` after each `reset`.
 
