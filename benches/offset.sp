@@ -6,6 +6,7 @@ fluxsd first integrator offset and swing
 .include ../spice/integrator1.spice
 .include ../spice/trim_offset.spice
 .include ../spice/trim_gain.spice
+.include ../spice/startup_cm.spice
 .include ../spice/ota2.spice
 .include ../spice/integrator2.spice
 .options klu
@@ -99,6 +100,7 @@ xclock vdd 0 clk bit bitb ready p1 p1b p1d p1db p2 p2b p2d p2db lat fbp fbn d2p 
 xint1 vdd 0 inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 p1db p1d fbp fbn vbp1 vbpc1 vbnc1 vbn1 integrator1
 xofs vdd 0 sump sumn vcm vrefp vrefn p1 p1d p2 p2d ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 trim_offset
 xgain vdd 0 sump sumn vcm vrefp vrefn p1 p1d p2 fbp fbn gain4 gain3 gain2 gain1 gain0 trim_gain
+xstartup vdd 0 sump sumn vcm p1 p1b p2 p2b startup_cm
 xint2 vdd 0 x1p x1n x2p x2n vrefp vrefn vcm vcmo p1 p1d p2 p2d d2p d2n vbn2 vbp2 integrator2
 
 * top-level wire estimates

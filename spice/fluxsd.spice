@@ -15,6 +15,9 @@ xint1 vdd vss inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 p1db p1d 
 xofs vdd vss sump sumn vcm vrefp vrefn p1 p1d p2 p2d ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 trim_offset
 xgain vdd vss sump sumn vcm vrefp vrefn p1 p1d p2 fbp fbn gain4 gain3 gain2 gain1 gain0 trim_gain
 
+* common-mode return of the summing nodes for the first cycles after power-up
+xstartup vdd vss sump sumn vcm p1 p1b p2 p2b startup_cm
+
 * second integrator
 xint2 vdd vss x1p x1n x2p x2n vrefp vrefn vcm vcmo p1 p1d p2 p2d d2p d2n vbn2 vbp2 integrator2
 

@@ -125,3 +125,7 @@ A temperature cannot be a parameter that alterparam changes in these decks. The 
 ## Phase margin past a half turn
 
 A planted fault that left out one of OTA2's Miller capacitors gave an OTA2 phase margin of 350.9 deg at tt, which met the 55 deg row. The loop's phase had climbed past 0 deg at the crossing instead of falling past -180 deg, and the measurement added 180 deg without folding. Margins are now folded into -180 to +180 deg, so that loop reads -9.1 deg.
+
+## Start-up aid for the summing nodes
+
+The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length therefore depends on a capacitor ratio and a fraction of vdd, not on any device current. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 6, 4 and 3 (start-up bench, first integrator extracted, on a copy of the tree of about commit a2a183c). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
