@@ -42,22 +42,32 @@ xl1a vcm p1a vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps
 xl2a vcm p1da vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl3a vcm p2a vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl4a vcm p2da vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl5a 0 p2da 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xl6a vdd p2dba vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xl7a vcm fbp1 vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl8a vcm fbn1 vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl9a vcm d2p1 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xl10a vcm d2n1 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* OTA1's header and footer, and their gate-charge dummies with the lines' bias taken
+* as vss (PMOS) and vcmo (NMOS), on the delayed phase 1 and its complement
+xl5a vdd p1da vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
+xl6a 0 p1dba 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
+xl11a p1da 0 p1da p1da sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
+xl12a p1da 0 p1da p1da sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xl13a p1dba vcmo p1dba 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
 xl1b vcm p1b vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl2b vcm p1db vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl3b vcm p2b vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl4b vcm p2db vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl5b 0 p2db 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xl6b vdd p2dbb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xl7b vcm fbp2 vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl8b vcm fbn2 vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl9b vcm d2p2 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xl10b vcm d2n2 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* OTA1's header and footer, and their gate-charge dummies with the lines' bias taken
+* as vss (PMOS) and vcmo (NMOS), on the delayed phase 1 and its complement
+xl5b vdd p1db vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
+xl6b 0 p1dbb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
+xl11b p1db 0 p1db p1db sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
+xl12b p1db 0 p1db p1db sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xl13b p1dbb vcmo p1dbb 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
 
 * second integrator seen by the quantizer inputs
 cx1p x2p1 0 1p
@@ -70,13 +80,15 @@ cw1a p1a 0 100f
 cw2a p1da 0 100f
 cw3a p2a 0 100f
 cw4a p2da 0 100f
-cw5a p2dba 0 100f
+cw5a p1dba 0 100f
+cw7a p2dba 0 20f
 cw6a bit1 0 20f
 cw1b p1b 0 100f
 cw2b p1db 0 100f
 cw3b p2b 0 100f
 cw4b p2db 0 100f
-cw5b p2dbb 0 100f
+cw5b p1dbb 0 100f
+cw7b p2dbb 0 20f
 cw6b bit2 0 20f
 
 .control

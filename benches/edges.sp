@@ -37,19 +37,26 @@ xl1 vcm p1 vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=6
 xl2 vcm p1d vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl3 vcm p2 vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl4 vcm p2d vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl5 0 p2d 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xl6 vdd p2db vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xl7 vcm fbp vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl8 vcm fbn vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xl9 vcm d2p vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xl10 vcm d2n vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* OTA1's header and footer, and their gate-charge dummies with the lines' bias taken
+* as vss (PMOS) and vcmo (NMOS), on the delayed phase 1 and its complement
+xl5 vdd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
+xl6 0 p1db 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
+xl11 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
+xl12 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xl13 p1db vcmo p1db 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
 
 * wire estimates
 cw1 p1 0 100f
 cw2 p1d 0 100f
 cw3 p2 0 100f
 cw4 p2d 0 100f
-cw5 p2db 0 100f
+cw5 p1db 0 100f
+cw7 p2db 0 20f
 cw6 bit 0 20f
 
 .control

@@ -25,6 +25,16 @@ xbias vdd 0 ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2 bias
 
 * first integrator in phase 2, loop broken at OTA1's outputs
 xota1 vdd 0 s1p s1n o1p o1n s1c vcm one 0 vbp1 vbpc1 vbnc1 vbn1 ota1
+
+* OTA1's wiring inside the drawn first integrator, from its extraction
+cwf1 xota1.foldn 0 43f
+cwf2 xota1.foldp 0 43f
+cwt xota1.tail 0 68f
+cwv xota1.vddo 0 120f
+cwl1 xota1.topn 0 22f
+cwl2 xota1.topp 0 22f
+cwo1 o1p 0 95f
+cwo2 o1n 0 95f
 vs1prbp x1p o1p dc 0 ac 0
 vs1prbn x1n o1n dc 0 ac 0
 is1prbp 0 o1p dc 0 ac 0
