@@ -161,29 +161,48 @@ def chain(units, outer, gate, dummy_gate):
 # Floorplan
 
 def capacitor_array():
-    """Cs1, Ci1 and common-mode units, four rows of 13 columns in a ring of dummies.
+    """Cs1, Ci1 and common-mode units, four rows of 14 columns in a ring of dummies.
 
-    The upper two rows are the point image of the lower two, so every group has its
-    centroid at the array centre. Every plate leaves upwards on metal 4: the lower half
-    of a column on a lane at its left and a strip over the right edge of the upper units,
-    the upper half on a lane at its right and a strip over its middle.
+    The right half is the mirror image of the left with P and N swapped, drawn mirrored
+    too, so every P plate has exactly the neighbours of its N twin. Each side of Cs1 and
+    of Ci1 has its centroid at the array centre, and the two common-mode units sit side by
+    side in the second row. Every plate leaves upwards on metal 4: the lower half
+    of a column on a lane at its outer side and a strip over the inner edge of the upper
+    units, the upper half on a lane at its inner side and a strip over its middle.
     """
     block = Block()
-    # Columns come in pairs of one kind, so the lanes of neighbouring columns mostly carry one net.
-    lower = ["cip", "cip", "cin", "cin", "cin", "csn", "csp", "cm", "cip", "cin", "cin", "cip", "cip"]
+    # Lower and upper half of each column in the left half. In the pure Ci1 columns each
+    # summing-node strip passes over its own units, and one mixed column centres both sides.
+    left = [("cip", "cin"), ("cin", "cin"), ("cip", "cip"), ("cip", "cip"), ("cin", "cin"),
+            ("csp", "csn"), ("cmn", "dummy")]
+    swap = {"cip": "cin", "cin": "cip", "csp": "csn", "csn": "csp", "cmp": "cmn", "cmn": "cmp",
+            "dummy": "dummy"}
     plates = {"cip": ("sumn", "x1p"), "cin": ("sump", "x1n"), "csp": ("rp", "lp"), "csn": ("rn", "ln"),
               "cmp": ("cmp", "vcm"), "cmn": ("cmn", "vcm"), "dummy": ("vss", "vss")}
-    columns = len(lower)
+    halves = left + [(swap[lower], swap[upper]) for lower, upper in reversed(left)]
+    columns = len(halves)
     units = {}
-    for c, kind in enumerate(lower):
-        units[0, c], units[1, c] = ("dummy", "cmn") if kind == "cm" else (kind, kind)
-    for (r, c), kind in list(units.items()):
-        units[3 - r, columns - 1 - c] = "cmp" if kind == "cmn" else kind
+    for c, pair in enumerate(halves):
+        for half, kind in enumerate(pair):
+            units[2 * half, c] = "dummy" if kind in ("cmp", "cmn") else kind
+            units[2 * half + 1, c] = kind
 
-    # short the plates of every dummy to the vss ring
     xs = [c * MIM_PITCH for c in range(columns + 2)]
     ys = [r * MIM_PITCH for r in range(6)]
     right, top = xs[-1] + MIM, ys[-1] + MIM
+
+    def place(c, u):
+        """x of a point u in from the left edge of unit column c, or from its right edge in the right half."""
+        return xs[c] + (MIM - u if c > columns // 2 else u)
+
+    def rect(layer, c, u0, y0, u1, y1):
+        block.rect(layer, place(c, u0), y0, place(c, u1), y1)
+
+    def cuts(layer, size, c, u0, y0, u1, y1, pitch):
+        x0, x1 = sorted((place(c, u0), place(c, u1)))
+        block.cuts(layer, size, x0, y0, x1, y1, pitch)
+
+    # short the plates of every dummy to the vss ring
     block.rect("m3", -140, -1140, right + 140, MIM + 140)
     block.rect("m3", -140, ys[-1] - 140, right + 140, top + 1140)
     block.rect("m3", -1140, -1140, MIM + 140, top + 1140)
@@ -194,46 +213,45 @@ def capacitor_array():
         x, y = xs[c], ys[r]
         block.rect("capm", x, y, x + MIM, y + MIM)
         block.rect("m3", x - 140, y - 140, x + MIM + 140, y + MIM + 140)
-        if r >= 4:
-            inside, outside = (x + 9150, y + 12500), (x + 9150, y + MIM + 600)
+        if r >= 4 or (r == 3 and (c, 4) in dummies):
+            inside, outside = (9150, y + 12500), (9150, y + MIM + 600)
             block.rect("m3", x - 140, y + MIM, x + MIM + 140, y + MIM_PITCH)
         elif r <= 1:
-            inside, outside = (x + 9150, y + 1050), (x + 9150, y - 600)
+            inside, outside = (9150, y + 1050), (9150, y - 600)
             block.rect("m3", x - 140, y - MIM_GAP, x + MIM + 140, y)
-        elif c == 0:
-            inside, outside = (x + 1050, y + 9150), (x - 600, y + 9150)
         else:
-            inside, outside = (x + MIM - 1050, y + 9150), (x + MIM + 600, y + 9150)
-        for cx, cy in (inside, outside):
-            block.rect("via3", cx - 100, cy - 100, cx + 100, cy + 100)
-        block.rect("m4", min(inside[0], outside[0]) - 850, min(inside[1], outside[1]) - 850,
-                   max(inside[0], outside[0]) + 850, max(inside[1], outside[1]) + 850)
+            inside, outside = (1050, y + 9150), (-600, y + 9150)
+        for u, cy in (inside, outside):
+            cuts("via3", 200, c, u - 100, cy - 100, u + 100, cy + 100, 1000)
+        rect("m4", c, min(inside[0], outside[0]) - 850, min(inside[1], outside[1]) - 850,
+             max(inside[0], outside[0]) + 850, max(inside[1], outside[1]) + 850)
     block.up.append(Pin("vss", 9150, top + 800, "m4", 1700))
 
     # draw the active units, with one lane and one strip for each half column
     for c in range(columns):
-        x = xs[c + 1]
         for half in (0, 1):
             rows = [r for r in (2 * half, 2 * half + 1) if units[r, c] != "dummy"]
-            lane = x + 14190 if half else x - 640
-            strip = x + 5750 if half else x + 12550
+            if not rows:
+                continue
+            lane = 14190 if half else -640
+            strip = 5750 if half else 12550
             for r in rows:
                 y = ys[r + 1]
-                block.rect("capm", x, y, x + MIM, y + MIM)
-                block.rect("m3", min(x - 140, lane - 500), y - 140, max(x + MIM + 140, lane + 500), y + MIM + 140)
-                block.cuts("via3", 200, lane - 100, y, lane + 100, y + MIM, 1000)
-                block.rect("m4", x + 300, y + 300, x + (MIM - 300 if half == 0 else 11750), y + MIM - 300)
-                block.cuts("via3", 200, x + 300, y + 300, x + 11750, y + MIM - 300, 1215)
+                rect("capm", c + 1, 0, y, MIM, y + MIM)
+                rect("m3", c + 1, min(-140, lane - 500), y - 140, max(MIM + 140, lane + 500), y + MIM + 140)
+                cuts("via3", 200, c + 1, lane - 100, y, lane + 100, y + MIM, 1000)
+                rect("m4", c + 1, 300, y + 300, MIM - 300 if half == 0 else 11750, y + MIM - 300)
+                cuts("via3", 200, c + 1, 300, y + 300, 11750, y + MIM - 300, 1215)
             if len(rows) == 2:
                 y = ys[rows[0] + 1]
-                block.rect("m3", min(x - 140, lane - 500), y + MIM, max(x + MIM + 140, lane + 500), y + MIM_PITCH)
-                block.rect("m4", x + 4500, y + MIM - 300, x + 7000, y + MIM_PITCH + 300)
+                rect("m3", c + 1, min(-140, lane - 500), y + MIM, max(MIM + 140, lane + 500), y + MIM_PITCH)
+                rect("m4", c + 1, 4500, y + MIM - 300, 7000, y + MIM_PITCH + 300)
             low, high = ys[rows[0] + 1], ys[rows[-1] + 1] + MIM
-            block.rect("m4", lane - 400, low, lane + 400, ys[5])
-            block.rect("m4", strip - 400, high - 300, strip + 400, ys[5])
+            rect("m4", c + 1, lane - 400, low, lane + 400, ys[5])
+            rect("m4", c + 1, strip - 400, high - 300, strip + 400, ys[5])
             top_net, bottom_net = plates[units[rows[0], c]]
-            block.up.append(Pin(bottom_net, lane, ys[5], "m4", 800))
-            block.up.append(Pin(top_net, strip, ys[5], "m4", 800))
+            block.up.append(Pin(bottom_net, place(c + 1, lane), ys[5], "m4", 800))
+            block.up.append(Pin(top_net, place(c + 1, strip), ys[5], "m4", 800))
     return block
 
 
@@ -278,9 +296,11 @@ def input_row():
 
 def load_row():
     # Drains of the 5 uA units. The end ones take a single finger, so the dummies beyond them
-    # sit on topn and topp with their gates tied there too (fully shorted, and off).
-    drains = ["topn", "topp", "cmtail", "topn", "tail", "cmtail", "tail", "tail", "tail",
-              "cmtail", "tail", "topp", "cmtail", "topn", "topp"]
+    # sit on topn and topp with their gates tied there too (fully shorted, and off). The
+    # centroids of topn and topp are 0.2 finger apart and cmtail is centred, which leaves
+    # tail 0.4 finger off centre.
+    drains = ["topn", "topp", "cmtail", "tail", "topn", "cmtail", "tail", "tail", "tail",
+              "topp", "cmtail", "cmtail", "tail", "topn", "topp"]
     regions, gates = [drains[0], drains[0]], [drains[0]]
     for drain in drains[1:]:
         regions += ["vddo", drain]
@@ -299,10 +319,11 @@ def load_row():
 
 # Nets named here get the lowest tracks of their channel, in this order. Along the array each
 # summing node runs beside the output that its Ci1 already ties it to, so their coupling only
-# adds to Ci1, and a vss track parts the two summing nodes. Above the NMOS row the bias lines
-# and vss part the clock tracks from the folding nodes.
+# adds to Ci1. The array channel reads the same upwards as downwards with P and N swapped, so
+# each Cs1 and common-mode plate has the neighbours of its twin. Above the NMOS row the bias
+# lines and vss part the clock tracks from the folding nodes.
 TRACK_ORDER = {
-    0: ["x1n", "sump", "vss", "sumn", "x1p"],
+    0: ["x1n", "sump", "cmn", "rn", "ln", "vss", "lp", "rp", "cmp", "sumn", "x1p"],
     1: ["p1", "p2", "p1d", "fbp", "fbn", "en", "nfoot", "vbnc1", "vbn1", "vss", "foldn", "foldp", "tail",
         "cmtail", "enb"],
     2: ["sump", "sumn", "vsense", "vcm"],
@@ -311,6 +332,10 @@ TRACK_ORDER = {
 # The array-long buses get wider gaps, which roughly halves their coupling.
 WIDE = {"sump", "sumn", "x1p", "x1n"}
 SPACE = {"m1": 140, "m2": 140, "m4": 300}
+
+# Cs1 and common-mode tracks also span the mirror image of their pins. Their switches sit off
+# centre, so the tracks of twins would otherwise overlap their neighbours by different lengths.
+MIRRORED = {"rp", "rn", "lp", "ln", "cmp", "cmn"}
 
 
 def track_plan(channel, below, above):
@@ -335,6 +360,7 @@ class Router:
     def __init__(self, top):
         self.top = top
         self.wires = {"m1": [], "m2": [], "m4": []}
+        self.landed = []
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
@@ -347,6 +373,16 @@ class Router:
         half = pin.width // 2
         end = y - 200 if pin.y > y else y + 200
         self.rect(pin.layer, pin.x - half, pin.y, pin.x + half, end, pin.net)
+
+        # join a stub that lands beside one of its own net instead of leaving a gap under the
+        # spacing rule, and let the vias of the first serve both
+        near = [x for net, track, layer, x in self.landed
+                if (net, track, layer) == (pin.net, y, pin.layer) and abs(x - pin.x) < pin.width + 400]
+        self.landed.append((pin.net, y, pin.layer, pin.x))
+        if near:
+            self.rect(pin.layer, min(near[0], pin.x) - half, y - 200, max(near[0], pin.x) + half, y + 200, pin.net)
+            return
+
         if pin.layer == "m1":
             self.rect("m1", pin.x - 130, y - 160, pin.x + 130, y + 160, pin.net)
             self.top.rect("via1", pin.x - 75, y - 75, pin.x + 75, y + 75)
@@ -440,6 +476,8 @@ def main():
             if net in spines:
                 xs += [spines[net] - 300, spines[net] + 300]
             x0, x1 = min(xs) - 200, max(xs) + 200
+            if net in MIRRORED:
+                x0, x1 = min(x0, 2 * centre - x1), max(x1, 2 * centre - x0)
             router.rect("m3", x0, y - TRACK_WIDTH // 2, x1, y + TRACK_WIDTH // 2, net)
             vias = sorted(p.x for p in pins if p.layer == "m1")
             group = vias[:1]

@@ -76,14 +76,16 @@ The 400-cycle conversion took about 820 s of ngspice analysis at tt on this mach
 
 ## Drawing the first integrator
 
-The first integrator is drawn by `layout/integrator1.py` (248.15 by 190.97 um, 47,388 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
+The first integrator is drawn by `layout/integrator1.py` (264.70 by 190.97 um, 50,548 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
 - The load row's end dummies had their source and drain shorted but their gates on vddo, so LVS kept them as devices (16 against 14 PMOS). Each dummy gate is now tied to its own diffusion.
 - Neighbouring 0.15 um fingers had poly pads of one net 0.17 um apart (poly.2). They are one poly bar now.
 - The via3 grid of the small MIM units sat 50 nm from the metal 4 edge (m4.3, met4.3). It is inset by 0.5 um.
 - A spine's via3 landed on its own stub's via3 and made an oversized cut (via3.1_b). Spines avoid every metal 4 shape now.
 - The inner dummy capacitors had no metal 3 plate under them (capm.11). Every dummy has its plate.
 - Top plates wider than 3 um need 0.4 um to a strip that crosses them, not 0.3 um (m4.5ab, met4.5b). The plates are 0.1 um narrower.
-- A single band of capacitors made 447 um buses with 45 fF between the summing nodes and 60 fF between the outputs. The array is folded to 4 rows of 13 with the columns paired (P P N N), which brings the output coupling to 19 fF.
+- A single band of capacitors made 447 um buses with 45 fF between the summing nodes and 60 fF between the outputs. Folding the array to 4 rows of 13 with the columns paired (P P N N) brought the output coupling to 19 fF.
+- That array turned input common mode into offset. Cs1's N-side columns sat beside the common-mode units' vcm lanes and the P side's did not, so rn had 16.3 fF to vcm against 0.8 fF for rp, and the untrimmed offset on the extracted block at tt went from -1.08 mV at an input common mode of 0.1 V to +1.04 mV at 0.4 V (0.01 mV on the schematic). The array is now 4 rows of 14, its right half the mirror of the left with P and N swapped and drawn mirrored, with channel tracks in an order that reads the same from both ends (x1n sump cmn rn ln vss lp rp cmp sumn x1p). A full mirror needs an even column count, because a centre column maps onto itself. Every P plate now sees the nets of its N twin within 0.48 fF, and the offset is -0.021, +0.024 and -0.016 mV at input common modes of 0.1, 0.25 and 0.4 V (offset bench, extracted, tt). The mirror costs 6.7% more area and raises the coupling between the outputs from 19 to 31 fF.
+- OTA1's PMOS load fingers had their P and N centroids 2.84 um apart in their row. The new drain order puts them 0.2 finger apart, and the tail 0.4 finger off centre.
 
 Extraction adds 10 to 14 ns to the settling of the largest step. Zeroing one group of extracted capacitors at a time at tt gave about 6 ns for Ci1's bottom plates to the substrate (about 130 fF an output, fixed by the MIM orientation), about 3 ns for the MIM fringe that Magic adds (5% on Ci1 and on Cs1, so their ratio holds to 0.5%), and about 2.6 ns for the summing-node wiring (about 100 fF a node). The clock lines couple at most 0.2 fF onto a summing node. The layout also carries 46 shorted dummy transistors, which LVS drops and the extracted netlist keeps.
 
@@ -128,4 +130,4 @@ A planted fault that left out one of OTA2's Miller capacitors gave an OTA2 phase
 
 ## Start-up aid for the summing nodes
 
-The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length therefore depends on a capacitor ratio and a fraction of vdd, not on any device current. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 6, 4 and 3 (start-up bench, first integrator extracted, on a copy of the tree of about commit a2a183c). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
+The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length depends on a capacitor ratio and a fraction of vdd rather than on a device current, but it also shortens with the ramp, because the pump already runs while the supply rises: at tt the window stays open 37, 31, 22, 13 and 5 cycles after ramps of 2, 10, 20, 30 and 40 us, and it has closed by the end of a 60 us ramp. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp itself (both start-up figures are 0 cycles after 45 and 60 us ramps at ss_cold). The window opens only from the ramp's coupling onto the timer, so a supply that starts at 0.6 of its final value, or a brown-out that stays above about 0.55 V, leaves it shut. After a 30 us dip to 1.2 V at ss_cold the summing nodes were 172 mV from vcm and still 26 mV off 50 cycles later, returning at the common-mode capacitors' 3 to 4% a cycle, as without the aid. A start from a supply level (a detector that trips near 1.5 V with hysteresis, or a reset from the chip's power-on reset) is not built. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 6, 4 and 3 (start-up bench, first integrator extracted, on a copy of the tree of about commit a2a183c). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
