@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan alone. Their findings and the fixes taken into the plan are listed first. Two more cases came from a second reading of the plan, and the changes made while building the first cut were reviewed again by a reviewer who had not built them. Every figure below is from a schematic simulation (ngspice 45, SKY130 models), run with ``signoff sim`` on the project's configuration; the run is named beside it. Nothing here is from an extracted layout, and the model rows are not built yet.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan alone. Their findings and the fixes taken into the plan are listed first. Two more cases came from a second reading of the plan, and the changes made while building the first cut were reviewed again by a reviewer who had not built them. Every figure below is from a simulation in ngspice 45 with the SKY130 models, run with ``signoff sim`` or ``signoff run`` on the project's configurations; the run is named beside it. Figures up to finding 17 are from the schematic. From finding 18 on, the modulator's benches simulate the extracted first integrator with every other block from its schematic, and the stability bench stays schematic. The model rows are not built yet.
 
 Findings on the plan
 --------------------
@@ -148,3 +148,123 @@ Changes made while building the first cut were reviewed three more times, each t
      - Seven units a line, about 10 pF at the lines' gate voltages.
      - ``settle`` and ``startup`` at every corner.
      - In the sign-off run of commit d7af269 the largest step settles in 83.2 to 120.7 ns (the 120 ns stretch row is missed at ss_hot by 0.7 ns) and start-up takes at most 13 cycles (ss_cold).
+
+Review of the converting modulator
+----------------------------------
+
+The first whole modulator was read as netlists and waveforms and its CI was run on a clean clone with an empty HOME on a second machine of the same kind, which was about 3.9 times slower than the one that built it. A reviewer who had no part in the plan then checked the proposed changes against the budgets by reading. Both reviews' findings and their fixes follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 18
+     - CI depended on the machine. On the second machine the four 400-cycle conversions had not finished within the bench's 40 minutes (SIGNOFF FAIL after 2414 s), against 928 s for the whole CI on the first. The reviewer's budget showed that the solver and step changes alone would leave the whole CI at 184 to 240 CPU-minutes on the slower machine once the model and the layout were added.
+     - serious
+     - KLU in the transient decks only and a 5 ns step for the conversion, OTA1's line decoupling as one device a line, the settling bench started from held states for its one largest-step phase, the offset bench fitted over one cycle pair, the trim bench over three cycles, and the block benches without rows moved out of the sign-off configuration. Each change was checked against a run at half the step or without it.
+     - ``.ci/run`` on a clean clone, with its CPU time printed at the end, and ``make accuracy``.
+     - The CI run of commit bfbfaef took 3372 s of CPU here (56.2 minutes), about 216 CPU-minutes on the slower machine, so the 150-minute budget is missed by 44%. Each 400-cycle run took 475 to 556 s here, about 30 to 36 minutes on the slower machine against the aim of 10 to 15. At half the step the conversion at tt kept the first integrator's end-of-phase values within 0.023 mV over the 10 phases before the bit streams parted and decoded 0.049% of span apart (``make accuracy`` at commit 36ef179).
+   * - 19
+     - OTA1 was enabled by the edge that closes the DAC plates, so at ss_hot the largest-step phase jumped to -353 mV differential within 2 ns and then slewed to +211 mV, with one output at 0.352 V, below the 0.377 V that the cascodes were sized for.
+     - serious against the settling margin
+     - OTA1 now runs while p1d is low, so it is on about 7 ns before the plates switch. The kick stayed, because the DAC delivers its charge in about 1 ns and OTA1 must slew it across. Narrower DAC switches cut the kick and slowed the settling, so they were not taken.
+     - ``settle`` at every corner, which prints the first excursion and the output range of the largest-step phase.
+     - On the extracted first integrator the largest step (220 mV) settles in 98.4, 105.3, 133.9 and 95.9 ns at tt, ss_cold, ss_hot and ff_hot, with a first excursion of -278 to -285 mV and outputs between 0.372 and 0.740 V (CI run of commit bfbfaef). The 150 ns row is met and the 120 ns stretch row is missed at ss_hot.
+   * - 20
+     - After power-up at ss_cold the summing nodes' common mode was 0.368 V twelve cycles in and 0.281 V forty cycles in, while the start-up row counted only the output common modes. The reviewer found that counting the summing nodes in that row would void it.
+     - serious
+     - The locked row keeps its definition, and a row of the project's own counts the summing nodes. A start-up aid switches six more common-mode units a side onto the summing nodes for a window after the supply ramp.
+     - ``startup`` at every corner, rows ``startup`` and ``startup_summing``.
+     - The output common modes are ready in 4, 7, 4 and 3 cycles and the summing nodes in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, first integrator extracted (CI run of commit bfbfaef). Without the aid the summing nodes took 43 cycles at ss_cold.
+   * - 21
+     - OTA1's loop DC gain was 50.1 dB at ff_hot and its loop unity-gain frequency 14.4 MHz at ss_hot, against 60 dB and 19 MHz planned.
+     - minor (no row)
+     - None in the circuit. The stability bench prints both, and the real-number model is to take them from block simulations.
+     - ``stability`` at every corner and at the crossings.
+     - OTA1's loop DC gain is 54.1, 56.4, 52.1 and 50.1 dB and its unity-gain frequency 19.4, 20.7, 14.0 and 17.9 MHz at tt, ss_cold, ss_hot and ff_hot (CI run of commit bfbfaef), and the gain is 49.4 dB at ff, 1.62 V and 125 C (crossing run). The model is not built yet.
+   * - 22
+     - A CPU budget that names no machine is 2.7 times looser on a faster one.
+     - serious
+     - The 150 CPU-minutes hold on the slower machine, scaled by the 40-cycle calibration run of the first conversion deck (316 s there).
+     - The calibration run of the same deck on this machine, with eight runs at once.
+     - 80 to 84 s of analysis here, so the budget is 150 x 82 / 316 = 39 CPU-minutes on this machine.
+   * - 23
+     - KLU set for every simulation breaks the ``.noise`` that the model will run, and a failed simulation inside ``convert`` would void its met rows.
+     - minor
+     - KLU is set in the transient decks only (``convert``, ``settle``, ``startup``, ``offset``, ``trim``), never in ``[spice]``.
+     - Reading of ``signoff/fluxsd.toml`` and the decks.
+     - No deck with ``.noise`` exists yet.
+
+Review of the enable change, the gap delay, the decoupling and the layout
+-------------------------------------------------------------------------
+
+A reviewer who had no part in them worked cases through OTA1's new enable, the longer gap delay, the single decoupling device a line and the drawn first integrator, by reading, hand arithmetic and short simulations. It found the second integrator's sampling edge, the pull-downs against OTA1's turn-on, OTA1's on-time (202.5 ns a period at tt, about 8.7 uW more) and the decoupling device sound, and the gate-charge dummies' residue at the new edges larger than the design notes said (vbp1 3.6 mV and vbn1 3.7 mV at tt, 40 ns after turn-on) but harmless to the settling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 24
+     - The drawn first integrator turned input common mode into offset: on the extracted block at tt the untrimmed offset was -0.98 mV at an input common mode of 0.1 V and +1.04 mV at 0.4 V, against +0.01 and -0.01 mV on the schematic. Cs1's N-side columns sat beside the common-mode units' vcm lanes and the P side's did not (rn 16.3 fF to vcm against 0.8 fF for rp).
+     - serious
+     - The capacitor array is mirrored with P and N swapped and drawn mirrored, and its channel tracks read the same from both ends, so every P plate sees the nets of its N twin within 0.48 fF. A row of the project's own holds the offset at input common modes of 0.1 and 0.4 V within 0.2 mV.
+     - ``offset`` at tt with input common modes of 0.1, 0.25 and 0.4 V on the extracted block.
+     - -0.021, +0.024 and -0.016 mV at 0.1, 0.25 and 0.4 V (``offset`` at tt on the extraction of commit 370bfd1), and the row ``offset_input_cm`` is met with -0.021 and -0.016 mV.
+   * - 25
+     - The edges and decision benches still loaded p2d and p2db with OTA1's footer and header, so the gap rows were not measured at the clock generator's real load.
+     - minor
+     - Both benches now load p1d with the header and its dummies and p1db with the footer, its dummy and 100 fF.
+     - ``edges`` at ff_hot (rows ``gap_p1_p2``, ``gap_p2_p1``) and at ff_cold in the crossing configuration.
+     - 4.32 and 4.29 ns at ff_cold, 5.65 and 5.60 ns at ff_hot (``signoff sim benches/crossings.toml edges`` at commit dbc3d73).
+   * - 26
+     - Once the wire estimates left OTA1's and the common-mode sense's schematics for the drawn block, the stability bench ran OTA1 with no wire load on its inner nodes.
+     - minor
+     - The stability bench carries OTA1's extracted wiring (43 fF on each folding node, 68 fF on the tail, 120 fF on the switched source, 22 fF on each load and 95 fF more on each output).
+     - ``stability`` at every corner.
+     - OTA1's margin goes from 91.1 to 90.6 deg at ss_hot and from 89.0 to 88.5 deg at ff_hot, its unity-gain frequency down by about 4%.
+   * - 27
+     - OTA1's PMOS loads are not common-centroid in their row (the two sides' centroids 2.84 um apart), so a linear gradient along the row becomes load mismatch.
+     - minor
+     - The load row's drain order puts the two sides' centroids 0.2 finger apart and the tail 0.4 finger off centre.
+     - Reading of ``layout/integrator1.py``.
+     - Read from the drain order in ``layout/integrator1.py`` at commit 370bfd1; not simulated, because no bench applies a gradient.
+
+Review of the start-up aid
+--------------------------
+
+A second reviewer who had no part in it worked cases through the start-up aid. It found the window's close, the stopped clock, short brown-outs, the loads on p1b and p2b and the closed state on the summing nodes sound, and OTA1's loop with the window open stable (105 deg at 9.4 MHz at ss_hot), at a feedback factor of about 0.60 instead of 0.73.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 28
+     - The window opens only from the supply ramp's coupling onto its timer, so it stays shut when the supply starts at 0.6 of its final value or comes back from a brown-out above about 0.55 V. After a 30 us dip to 1.2 V at ss_cold the summing nodes were 172 mV from vcm and 26 mV off 50 cycles later.
+     - serious
+     - Proposed and not built: start the window from a supply level, by a detector that trips near 1.5 V with hysteresis or by the chip's power-on reset.
+     - A start at 0.6 of the supply and a 30 us dip to 1.2 V in ``startup``, which are not benches of the project yet.
+     - Open. A start from 0 V is covered.
+   * - 29
+     - The design notes said the window is counted in clock cycles, but it shortens with the ramp (37 cycles after a 2 us ramp at tt, 5 after 40 us, none after 60 us).
+     - minor
+     - The design notes give the ramp dependence. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp.
+     - ``startup`` with 45 and 60 us ramps at ss_cold (the reviewer's copies of the deck).
+     - Both start-up figures were 0 cycles.

@@ -1,6 +1,6 @@
 # fluxsd
 
-fluxsd is the housekeeping ADC of a power-management chip: a second-order, 1-bit, fully differential delta-sigma modulator hard macro on SKY130. It reads divided rail voltages and sense-amplifier outputs over a 10 kHz band at 128 times oversampling from a 2.56 MHz clock, on 1.62 to 1.98 V and -40 to 125 C. The first integrator is a switched opamp: its OTA is powered only while it integrates, and its outputs drive the second integrator's sampling capacitors directly, so no floating series switch is left to fail in slow, cold silicon at 1.62 V. Both OTAs have PMOS inputs at a 0.25 V common mode, so every switch is an NMOS between 0 and 0.5 V or a PMOS at the supply.
+fluxsd is the housekeeping ADC of a power-management chip: a second-order, 1-bit, fully differential delta-sigma modulator hard macro on SKY130. It reads divided rail voltages and sense-amplifier outputs over a 10 kHz band at 128 times oversampling from a 2.56 MHz clock, on 1.62 to 1.98 V and -40 to 125 C. The first integrator is a switched opamp: its OTA is powered only from the end of phase 1 through its integrating phase, and its outputs drive the second integrator's sampling capacitors directly, so no floating series switch is left to fail in slow, cold silicon at 1.62 V. Both OTAs have PMOS inputs at a 0.25 V common mode, so every switch is an NMOS between 0 and 0.5 V or a PMOS at the supply.
 
 ```
             +---------------- trim_offset, trim_gain (static ofs[5:0], gain[4:0])
@@ -8,7 +8,7 @@ fluxsd is the housekeeping ADC of a power-management chip: a second-order, 1-bit
  inp,inn -->+ integrator1 --x1--> integrator2 --x2--> quantizer --+--> bit
             | (ota1, cmfb,        (ota2, cmfb,        (level shift, |
             |  switched opamp)     Cd2 DAC)             StrongARM,   |
-            ^                          ^                SR latch)    |
+            ^  startup_cm (summing nodes to vcm after power-up)        |
             |  DAC1 (Cs1 to vrefp/vrefn by the bit)                   |
             +------------------------- clockgen <-- clk --------------+
                                            bias <-- ibias (5 uA)
@@ -35,44 +35,71 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the SKY130 models by the sign-off run that CI made on commit d7af269 (`signoff run signoff/fluxsd.toml`, 928 s of wall time on 8 cores). The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit bfbfaef on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml` and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | -0.031 | -0.012 | -0.018 | 0.037 |
-| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | 86.5 | 93.2 | 120.7 | 83.2 |
-| OTA1 loop phase margin (deg) | 55 | 89.4 | 90.5 | 91.0 | 88.8 |
-| OTA2 loop phase margin (deg) | 55 | 81.2 | 84.2 | 80.7 | 77.4 |
-| OTA1 common-mode loop phase margin (deg) | 55 | 90.4 | 90.8 | 90.8 | 90.7 |
-| OTA2 common-mode loop phase margin (deg) | 55 | 85.8 | 86.8 | 85.7 | 84.5 |
-| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | 4 | 13 | 4 | 3 |
-| Modulator power (uW) | 350 at tt | 314.2 | 263.6 | 276.8 | 383.3 |
-| Offset trim at code +31 (mV) | 12 to 20, own row | 16.0 | 18.3 | 18.3 | 13.8 |
-| Gain trim at code +15 (%) | 1.2 to 2.0, own row | 1.55 | 1.76 | 1.76 | 1.34 |
+| Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | 0.000 | -0.049 | -0.116 | 0.031 |
+| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 98.4 | 105.3 | 133.9 | 95.9 |
+| First integrator settling, drawn block alone in its configuration (ns) | 150 | extracted | 98.4 | 105.3 | 133.9 | 95.9 |
+| OTA1 loop phase margin (deg) | 55 | schematic | 89.1 | 90.0 | 90.6 | 88.5 |
+| OTA2 loop phase margin (deg) | 55 | schematic | 81.2 | 84.2 | 80.7 | 77.4 |
+| OTA1 common-mode loop phase margin (deg) | 55 | schematic | 90.8 | 91.2 | 91.2 | 91.1 |
+| OTA2 common-mode loop phase margin (deg) | 55 | schematic | 85.7 | 86.7 | 85.6 | 84.3 |
+| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 4 | 7 | 4 | 3 |
+| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 4 | 7 | 4 | 1 |
+| Modulator power (uW) | 350 at tt | extracted first integrator | 324.5 | | | |
+| Untrimmed offset, 20 mismatch samples, worst (mV) | within 10, own row | extracted first integrator | -5.79 | -5.42 | -6.03 | -6.12 |
+| OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 85.2 | |
+| Offset trim at code +31 (mV) | 12 to 20, own row | schematic | 16.0 | 18.3 | 18.3 | 13.8 |
+| Gain trim at code +15 (%) | 1.2 to 2.0, own row | schematic | 1.55 | 1.76 | 1.76 | 1.34 |
+| Non-overlap gap (ns) | 4, own row | schematic | | | | 5.60 |
 
-The settling stretch row (120 ns) is missed at ss_hot by 0.7 ns; it gates nothing. Power is a row at tt only; the other corners are given for information. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the decimator and its flow. None of these is built yet, so they are open in `signoff/pending`, as are the layout, the datasheet and the planted faults.
+The settling stretch row (120 ns) is missed at ss_hot by 13.9 ns; it gates nothing. Power is a row at tt only. The untrimmed offset has a sigma of 2.75 to 2.98 mV over the 20 samples at each corner. The largest-step phase still kicks the wrong way, by 278 to 285 mV differential, before OTA1 has slewed the DAC charge across, and its outputs span 0.372 to 0.740 V (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 50.1 dB at ff_hot and its unity-gain frequency 14.0 MHz at ss_hot, against the plan's 60 dB and 19 MHz, which no row holds. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the decimator and its flow. None of these is built yet, so they are open in `signoff/pending`, as are the datasheet and the two planted faults that belong to the model and the decimator. The three planted faults that exist (a missing Miller capacitor in OTA2, a missing sink unit in OTA1's schematic, an unconnected Ci1 unit in the layout) are caught in CI.
+
+The block benches were also run once, outside CI, at five crossings of the specification's ranges (`make crossings`). The non-overlap gap missed 4 ns at ff, 1.98 V and -40 C and was mended; every other row held. The design notes give the table.
+
+## Cost of CI
+
+A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck took 80 to 84 s here with eight runs at once, so this machine is about 3.85 times faster, and the 150 CPU-minutes that CI must stay within on the slower machine are 39 CPU-minutes here.
+
+The CI run of commit bfbfaef took 602 s of wall time on 8 cores and 3372 s of CPU (user plus system, from `/usr/bin/time`), 56.2 minutes here and about 216 minutes on the slower machine. **That misses the 150 CPU-minute budget by 44%.** On a 2-core machine as slow as the slower one it would take about 108 minutes of wall time, inside CI's 120 minutes but with little room. The four 400-cycle conversions are 60% of it and miss their own aim of 10 to 15 CPU-minutes each on the slower machine by more than twice. KLU, a 5 ns step and one decoupling device a line made a run 2.1 times faster than the first deck; device bypass, looser tolerances and coarser steps either saved nothing or moved the results, as the design notes record.
+
+| Bench | Runs | Analysis CPU (s) | Mean a run (s) |
+|---|---|---|---|
+| convert (400 cycles) | 4 | 2018 | 505 (475 at ff_hot to 556 at ss_cold) |
+| offset and OTA1 swing (20 mismatch samples each) | 100 | 558 | 5.6 |
+| startup (51 cycles) | 4 | 277 | 69 |
+| trim | 4 | 135 | 34 |
+| settle, modulator configuration | 4 | 29 | 7.3 |
+| settle, first integrator configuration | 4 | 33 | 8.3 |
+| stability, with the OTA2 fault's runs | 8 | 22 | 2.8 |
+| edges | 1 | 16 | 16 |
+
+The rest of the CPU is signoff's own work (netlists, extraction, DRC and LVS) and the tests.
 
 ## Using it
 
-You need the sign-off command `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. ngspice 45, the SKY130 PDK under `$PDK_ROOT` and Python 3.11 with numpy and pytest are needed as well; `make setup` installs the packages.
+You need the sign-off command `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3.11 with numpy, pytest and gdstk are needed as well; `make setup` installs the packages.
 
 On a fresh machine two commands do everything:
 
 ```
-make convert CORNER=tt    # the 400-cycle conversion at the typical corner
+make convert CORNER=tt    # draws the first integrator, then the 400-cycle conversion at the typical corner
 make test                 # the measurement and sizing tests
 ```
 
-Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make decision`, `make edges`), `make review` repeats the runs of the design review, `make signoff` runs the whole sign-off and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
+Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make offset`, `make trim`, `make edges`, and `make decision` and `make int2_block` from the block configuration `benches/blocks.toml`). `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at the crossing corners of `benches/crossings.toml`, `make accuracy` compares the conversion with a run at half its step, `make review` repeats the runs of the design review, `make trim-codes` converts at several trim codes, `make picture` redraws `doc/integrator1_layout.png` and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and the top level `fluxsd.spice` |
-| benches/ | ngspice testbenches and the fixture around the macro |
-| fluxsd/ | measurement code that the benches call (decoding, settling, phase margin, power, start-up) |
+| layout/ | the gdstk script of the first integrator and the script that draws its picture |
+| benches/ | ngspice testbenches, the fixture around the macro, and the block and crossing configurations |
+| fluxsd/ | measurement code that the benches call (decoding, settling, phase margin, power, start-up, step accuracy) |
 | sizing/ | the gm/ID and delay tables and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design notes and the design review table |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
+| doc/ | design notes, the design review table and the layout picture |
+| tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

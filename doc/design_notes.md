@@ -64,11 +64,11 @@ The trim units are 1.0 by 1.2 um, small enough that the MIM model's edge term ch
 
 ## Wrong-way kick of the DAC charge
 
-OTA1 was switched on by the same delayed phase 2 that closes the DAC plate switches, so the review of the first cut took the wrong-way jump of its output at the start of the largest-step phase (-353 mV differential at ss_hot, then a slew to +211 mV) for a turn-on race. OTA1 now runs while p1d is low (en from p1db, enb from p1d), so it is on and holding its restored output about 7 ns before the right-plate and DAC switches close. The kick stayed: -337 mV at ss_hot on the schematic with the held-state settling bench, against -323 mV with the old enable. Its cause is the DAC charge itself. Cs1 delivers about 0.6 pC a side through switches with a 1 ns time constant, far faster than OTA1 can follow with its 50 uA tail, so the summing nodes jump by about 0.4 V differential and the outputs follow them through Ci1 until OTA1 has slewed the charge across. DAC switches a quarter as wide (w=1) cut the kick to -255 mV but stretched the settling from 117 to 131 ns at ss_hot, so the switches stay 4 um wide. Settling of the largest step is 117.3 ns at ss_hot on the schematic (settle at commit a2a183c), within the 150 ns limit and 2.7 ns inside the 120 ns stretch row. The new enable also moved the order of OTA1's switches: the PMOS header now turns on one inverter delay before the NMOS footer, so at turn-on both outputs rise together, to 1.0 V at ff_hot. Driving the footer from p1b, ahead of the header, held that rise to 0.77 V but let the outputs dip to 0.28 V one nanosecond earlier, with the same settling time, so the simpler wiring was kept.
+OTA1 was switched on by the same delayed phase 2 that closes the DAC plate switches, so the review of the first cut took the wrong-way jump of its output at the start of the largest-step phase (-353 mV differential at ss_hot, then a slew to +211 mV) for a turn-on race. OTA1 now runs while p1d is low (en from p1db, enb from p1d), so it is on and holding its restored output about 7 ns before the right-plate and DAC switches close. The kick stayed: -337 mV at ss_hot with the held-state settling bench, against about -350 mV with the old enable (schematic runs on working copies of commit 772eac9). Its cause is the DAC charge itself. Cs1 delivers about 0.6 pC a side through switches with a 1 ns time constant, far faster than OTA1 can follow with its 50 uA tail, so the summing nodes jump by about 0.4 V differential and the outputs follow them through Ci1 until OTA1 has slewed the charge across. DAC switches a quarter as wide (w=1) cut the kick to -242 mV but stretched the settling from 120 to 131 ns at ss_hot, so the switches stay 4 um wide. On the extracted first integrator the largest step settles in 133.9 ns at ss_hot (CI run of commit bfbfaef), within the 150 ns limit and 13.9 ns outside the 120 ns stretch row; extraction adds 10 to 14 ns and the longer gap delay about 2 ns. The new enable also moved the order of OTA1's switches: the PMOS header now turns on one inverter delay before the NMOS footer, so at turn-on both outputs rise together, to 1.0 V at ff_hot. Driving the footer from p1b, ahead of the header, held that rise to 0.77 V but let the outputs dip to 0.28 V one nanosecond earlier, with the same settling time, so the simpler wiring was kept.
 
 ## Settling bench from held states
 
-The settling bench ran 40 cycles at a 0.2 ns step to reach one large step in cycle 35. It now starts in phase 1 with `.ic` states on the summing nodes (x1 = 0.05 V held in Ci1), the second integrator (-0.1 V) and the comparator gates, so that the first active phase takes the loop's largest step at 0.7 of full scale (about 220 mV differential against a feedback of -1). An operating point leaves every switched capacitor at an arbitrary charge, and three of them had to be set for the first phase to be a normal one: Cs1's shorted right plates (otherwise a common-mode charge of about 0.5 pC reached the summing nodes with the DAC charge), the common-mode sense nodes of both OTAs (otherwise OTA1's output common mode sat at 0.64 V for several cycles), and the comparator gates (otherwise the first decision was arbitrary). At ss_hot the 40-cycle run of the old deck on the same circuit gives 118.9 ns for a 195 mV step and the held-state bench 120.0 ns for 220 mV, and at half the step (0.1 ns) the held-state bench gives 119.99 ns.
+The settling bench ran 40 cycles at a 0.2 ns step to reach one large step in cycle 35. It now starts in phase 1 with `.ic` states on the summing nodes (x1 = 0.05 V held in Ci1), the second integrator (-0.1 V) and the comparator gates, so that the first active phase takes the loop's largest step at 0.7 of full scale (about 220 mV differential against a feedback of -1). An operating point leaves every switched capacitor at an arbitrary charge, and three of them had to be set for the first phase to be a normal one: Cs1's shorted right plates (otherwise a common-mode charge of about 0.5 pC reached the summing nodes with the DAC charge), the common-mode sense nodes of both OTAs (otherwise OTA1's output common mode sat at 0.64 V for several cycles), and the comparator gates (otherwise the first decision was arbitrary). At ss_hot the 40-cycle run of the old deck on the same circuit gives 118.9 ns for a 195 mV step and the held-state bench 120.0 ns for 220 mV, and at half the step (0.1 ns) the held-state bench gives 119.99 ns. The bench now stops once that first phase is over (0.25 us), which gives the same figure.
 
 ## Cost of the conversion run
 
@@ -130,4 +130,4 @@ A planted fault that left out one of OTA2's Miller capacitors gave an OTA2 phase
 
 ## Start-up aid for the summing nodes
 
-The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length depends on a capacitor ratio and a fraction of vdd rather than on a device current, but it also shortens with the ramp, because the pump already runs while the supply rises: at tt the window stays open 37, 31, 22, 13 and 5 cycles after ramps of 2, 10, 20, 30 and 40 us, and it has closed by the end of a 60 us ramp. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp itself (both start-up figures are 0 cycles after 45 and 60 us ramps at ss_cold). The window opens only from the ramp's coupling onto the timer, so a supply that starts at 0.6 of its final value, or a brown-out that stays above about 0.55 V, leaves it shut. After a 30 us dip to 1.2 V at ss_cold the summing nodes were 172 mV from vcm and still 26 mV off 50 cycles later, returning at the common-mode capacitors' 3 to 4% a cycle, as without the aid. A start from a supply level (a detector that trips near 1.5 V with hysteresis, or a reset from the chip's power-on reset) is not built. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 6, 4 and 3 (start-up bench, first integrator extracted, on a copy of the tree of about commit a2a183c). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
+The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length depends on a capacitor ratio and a fraction of vdd rather than on a device current, but it also shortens with the ramp, because the pump already runs while the supply rises: at tt the window stays open 37, 31, 22, 13 and 5 cycles after ramps of 2, 10, 20, 30 and 40 us, and it has closed by the end of a 60 us ramp. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp itself (both start-up figures are 0 cycles after 45 and 60 us ramps at ss_cold). The window opens only from the ramp's coupling onto the timer, so a supply that starts at 0.6 of its final value, or a brown-out that stays above about 0.55 V, leaves it shut. After a 30 us dip to 1.2 V at ss_cold the summing nodes were 172 mV from vcm and still 26 mV off 50 cycles later, returning at the common-mode capacitors' 3 to 4% a cycle, as without the aid. A start from a supply level (a detector that trips near 1.5 V with hysteresis, or a reset from the chip's power-on reset) is not built. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 7, 4 and 3 (start-up bench, first integrator extracted, CI run of commit bfbfaef). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
