@@ -13,45 +13,12 @@ fluxsd first integrator offset and swing
 
 * Settings for alterparam. Temperature is the run's .temp, which no .param can move,
 * so set it with 'option temp' after each reset.
-.param vdd=1.8 period=390.625n
+.param vdd=1.8 period=390.625n clock_start=0 supply_start=1 ramp=1n
 .param vin_cm=0.25 vin_diff=0
 .param bit0=1 bit1=0 bit2=1 bit3=0
 .param x1_start=0.05 x2_start=0
-.param ofs_5=1 ofs_4=0 ofs_3=0 ofs_2=0 ofs_1=0 ofs_0=0
-.param gain_4=1 gain_3=0 gain_2=0 gain_1=0 gain_0=0
 
-* supply through its bond wire and pad
-vdd vdd_pin 0 {vdd}
-rvdd vdd_pin vdd 0.5
-
-* bench bias current
-vbias vbias 0 {vdd}
-ibias vbias ibias 5u
-rbias vbias ibias 10meg
-
-* references from low-impedance buffers, decoupled off chip
-vrefp0 vrefp_src 0 0.5
-rrefp vrefp_src vrefp 50
-crefp vrefp 0 100p
-vrefn0 vrefn_src 0 0
-rrefn vrefn_src vrefn 50
-crefn vrefn 0 100p
-vcm0 vcm_src 0 0.25
-rvcm vcm_src vcm 50
-cvcm vcm 0 100p
-vcmo0 vcmo_src 0 0.5
-rvcmo vcmo_src vcmo 50
-cvcmo vcmo 0 100p
-
-* clock with 1 ns edges through 50 ohm; first rising edge at 10 ns
-vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n {period/2-1n} {period})
-rclk clk_src clk 50
-
-* input from a 500 ohm source on each side
-vinp inp_src 0 {vin_cm+vin_diff/2}
-rinp inp_src inp 500
-vinn inn_src 0 {vin_cm-vin_diff/2}
-rinn inn_src inn 500
+.include sources.spice
 
 * Drive the bit as the quantizer would, 3 ns after each falling clock edge, with ready
 * low from 5 ns after each rising edge until 1 ns after the bit. bitK is the bit of cycle K.
@@ -69,30 +36,6 @@ vbitb bitb_src 0 pwl(0 {vdd*bit0}
 rbitb bitb_src bitb 1k
 vready ready_src 0 pulse({vdd} 0 15n 1n 1n {period/2-2n} {period})
 rready ready_src ready 1k
-
-* trim pins through 1 kohm, codes as bits
-vofs5 ofs5_src 0 {vdd*ofs_5}
-rofs5 ofs5_src ofs5 1k
-vofs4 ofs4_src 0 {vdd*ofs_4}
-rofs4 ofs4_src ofs4 1k
-vofs3 ofs3_src 0 {vdd*ofs_3}
-rofs3 ofs3_src ofs3 1k
-vofs2 ofs2_src 0 {vdd*ofs_2}
-rofs2 ofs2_src ofs2 1k
-vofs1 ofs1_src 0 {vdd*ofs_1}
-rofs1 ofs1_src ofs1 1k
-vofs0 ofs0_src 0 {vdd*ofs_0}
-rofs0 ofs0_src ofs0 1k
-vgain4 gain4_src 0 {vdd*gain_4}
-rgain4 gain4_src gain4 1k
-vgain3 gain3_src 0 {vdd*gain_3}
-rgain3 gain3_src gain3 1k
-vgain2 gain2_src 0 {vdd*gain_2}
-rgain2 gain2_src gain2 1k
-vgain1 gain1_src 0 {vdd*gain_1}
-rgain1 gain1_src gain1 1k
-vgain0 gain0_src 0 {vdd*gain_0}
-rgain0 gain0_src gain0 1k
 
 * modulator blocks as the top level wires them, with the bit from the bench and no quantizer
 xbias vdd 0 ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2 bias

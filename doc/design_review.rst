@@ -221,7 +221,7 @@ A reviewer who had no part in them worked cases through OTA1's new enable, the l
      - serious
      - The capacitor array is mirrored with P and N swapped and drawn mirrored, and its channel tracks read the same from both ends, so every P plate sees the nets of its N twin within 0.48 fF. A row of the project's own holds the offset at input common modes of 0.1 and 0.4 V within 0.2 mV.
      - ``offset`` at tt with input common modes of 0.1, 0.25 and 0.4 V on the extracted block.
-     - -0.021, +0.024 and -0.016 mV at 0.1, 0.25 and 0.4 V (``offset`` at tt on the extraction of commit 370bfd1), and the row ``offset_input_cm`` is met with -0.021 and -0.016 mV.
+     - -0.021, +0.024 and -0.016 mV at 0.1, 0.25 and 0.4 V (``offset`` at tt on the extraction of commit 370bfd1), and the row ``offset_input_cm`` is met with -0.021 and -0.016 mV (``signoff sim signoff/fluxsd.toml offset --corner tt --samples 0`` at commit 9306c05).
    * - 25
      - The edges and decision benches still loaded p2d and p2db with OTA1's footer and header, so the gap rows were not measured at the clock generator's real load.
      - minor
