@@ -9,8 +9,8 @@ xbias vdd vss ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2 bias
 xclock vdd vss clk q qb ready p1 p1b p1d p1db p2 p2b p2d p2db lat fbp fbn d2p d2n clockgen
 
 * first integrator and its trims
-* OTA1 runs while p1d is low, so it is on through the gap before phase 2 and
-* holds the summing nodes by the time the right plates and DAC plates switch
+* OTA1 runs while p1d is low, so it is on through the gap before phase 2,
+* ahead of the right-plate and DAC plate switches
 xint1 vdd vss inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 p1db p1d fbp fbn vbp1 vbpc1 vbnc1 vbn1 integrator1
 xofs vdd vss sump sumn vcm vrefp vrefn p1 p1d p2 p2d ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 trim_offset
 xgain vdd vss sump sumn vcm vrefp vrefn p1 p1d p2 fbp fbn gain4 gain3 gain2 gain1 gain0 trim_gain
