@@ -63,7 +63,7 @@ The block benches were also run once, outside CI, at five crossings of the speci
 
 A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck took 80 to 84 s here with eight runs at once, so this machine is about 3.85 times faster, and the 150 CPU-minutes that CI must stay within on the slower machine are 39 CPU-minutes here.
 
-The CI run of commit bfbfaef took 602 s of wall time on 8 cores and 3372 s of CPU (user plus system, from `/usr/bin/time`), 56.2 minutes here and about 216 minutes on the slower machine. **That misses the 150 CPU-minute budget by 44%.** The last CI run, of commit f7e140f, gave the same figures in 622 s of wall time and 3557 s of CPU (59.3 minutes here, about 228 on the slower machine), its conversions taking 549 s each on average. On a 2-core machine as slow as the slower one it would take about 108 minutes of wall time, inside CI's 120 minutes but with little room. The four 400-cycle conversions are 60% of it and miss their own aim of 10 to 15 CPU-minutes each on the slower machine by more than twice. KLU, a 5 ns step and one decoupling device a line made a run 2.1 times faster than the first deck; device bypass, looser tolerances and coarser steps either saved nothing or moved the results, as the design notes record.
+The CI run of commit bfbfaef took 602 s of wall time on 8 cores and 3372 s of CPU (user plus system, from `/usr/bin/time`), 56.2 minutes here and about 216 minutes on the slower machine. **That misses the 150 CPU-minute budget by 44%.** The last CI run, of commit f7e140f, gave the same figures in 622 s of wall time and 3557 s of CPU (59.3 minutes here, about 228 on the slower machine), its conversions taking 549 s each on average. On a 2-core machine as slow as the slower one it would take about 108 to 114 minutes of wall time, inside CI's 120 minutes but with little room. The four 400-cycle conversions are 60% of it and miss their own aim of 10 to 15 CPU-minutes each on the slower machine by more than twice. KLU, a 5 ns step and one decoupling device a line made a run 2.1 times faster than the first deck; device bypass, looser tolerances and coarser steps either saved nothing or moved the results, as the design notes record.
 
 | Bench | Runs | Analysis CPU (s) | Mean a run (s) |
 |---|---|---|---|
