@@ -22,11 +22,11 @@ fluxsd first integrator settling
 .options klu
 
 .control
-save v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bit)
+save v(clk) v(xdut.x1p) v(xdut.x1n)
 tran 0.2n 0.25u
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt v(clk) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bit)
+wrdata settle.txt v(clk) v(xdut.x1p) v(xdut.x1n)
 rusage time
 .endc
 .end

@@ -7,7 +7,7 @@ fluxsd start-up from a supply ramp
 .param vin_cm=0.25 vin_diff=0.125 supply_start=0 ramp=2u
 .options klu
 
-* run 51 cycles past the ramp, so that the summing nodes' slow common-mode return shows
+* run 51 cycles past the ramp, past the close of the start-up aid's window (36 to 44 cycles)
 .control
 save v(clk) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcmo) v(vcm) v(xdut.sump) v(xdut.sumn)
 tran 5n 22u

@@ -65,7 +65,7 @@ def phase_extremes(time, positive, negative, start, end):
 
     # most negative travel against the step, zero when the output never moves the wrong way
     excursion = min(0.0, float(np.min(direction * (difference - difference[0]))))
-    _, high_side = window(time, positive, start, end)
-    _, low_side = window(time, negative, start, end)
-    outputs = np.concatenate((high_side, low_side))
+    _, positive_side = window(time, positive, start, end)
+    _, negative_side = window(time, negative, start, end)
+    outputs = np.concatenate((positive_side, negative_side))
     return excursion, float(outputs.min()), float(outputs.max())
