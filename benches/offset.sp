@@ -61,7 +61,7 @@ cw6 sumn 0 10f
 
 .control
 save v(x1p) v(x1n) v(bit) v(xint1.xota.foldn) v(xint1.xota.foldp)
-tran 5n 1.58u
+tran 5n 1.19u
 
 * clock period, as .param period
 let period = 390.625n
@@ -76,10 +76,10 @@ let vdsn = v(x1n) - v(xint1.xota.foldn)
 let vdsp = v(x1p) - v(xint1.xota.foldp)
 let margin = (vdsn + vdsp - abs(vdsn - vdsp)) / 2 - 0.13
 
-* Fit the steps of x1 as s = g u - g b (vrefp - vrefn) over cycles 2 and 3, b = +1 or -1
+* Fit the steps of x1 as s = g u - g b (vrefp - vrefn) over cycles 1 and 2, b = +1 or -1
 * for the bit. The run starts from a known state that puts x1 about zero, so Ci1's leak
 * through OTA1's finite gain, which moves each step by a fraction of x1, averages out.
-let when = 10.5n + 2 * period - 1n
+let when = 10.5n + period - 1n
 meas tran x1_end find x1 at=$&when
 let previous = x1_end
 let count = 0
@@ -97,8 +97,8 @@ let least = 1
 let cm_sum = 0
 
 * read each cycle
-let cycle = 2
-while cycle < 4
+let cycle = 1
+while cycle < 3
   let fall = 10.5n + (cycle + 0.5) * period
   let when = 10.5n + (cycle + 1) * period - 1n
   let settled = fall + 150n

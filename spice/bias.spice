@@ -7,14 +7,8 @@ xmaster ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 
 * PMOS unit line, four units wide so the line recovers within about 45 ns of each edge and
 * its mismatch is averaged; wide-swing, so its drains sit where OTA1's loads sit
-xna1 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt
-xna2 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xna3 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xna4 vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpa1 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt; the same unit as OTA1's sources
-xpa2 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpa3 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpa4 pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xna vbp1 ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 fingers of 5 um; gm/ID 14 at 1 uA/um, L=1, nfet tt
+xpa pa vbp1 vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 fingers of 5 um; gm/ID 9 at 1 uA/um, L=1, pfet tt; the same unit as OTA1's sources
 xhead vddr vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20 $ same drop as OTA1's header at 20 uA
 xpac vbp1 vbpc1 pa vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 13 at 1 uA/um, L=0.5, pfet tt, as OTA1's cascodes
 
@@ -24,17 +18,11 @@ xpb vbpc1 vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 p
 
 * NMOS sink line, four units, wide-swing, with a replica footer; the PMOS feed is cascoded
 * so that its drain sits where the reference's does
-xpc1 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
-xpc2 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpc3 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpc4 pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpc pc vbp1 vddc vddc sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 fingers of 5 um; gm/ID 9 at 1 uA/um, L=1, pfet tt
 xheadc vddc vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.2 as=2.3 pd=10 ps=20
 xpcc vbn1 vbpc1 pc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 13 at 1 uA/um, L=0.5, pfet tt
 xncc vbn1 vbnc1 nd vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.4 pd=26 ps=36 $ gm/ID 19 at 1 uA/um, L=0.5, nfet tt, as OTA1's cascodes
-xnd1 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt; the same unit as OTA1's sinks
-xnd2 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnd3 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xnd4 nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xnd nd vbn1 nfoot vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 4 fingers of 5 um; gm/ID 14 at 1 uA/um, L=1, nfet tt; the same unit as OTA1's sinks
 xnfoot nfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=1.9 as=1.9 pd=14 ps=14 $ same drop as OTA1's footer at 20 uA
 
 * NMOS cascode line
@@ -45,11 +33,9 @@ xne vbnc1 vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 p
 * OTA2 lines
 xpf vbn2 vbp1 vddf vddf sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
 xheadf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnf1 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xnf2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xnf vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 2 fingers of 2 um
 xng vbp2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 14 at 1 uA/um, L=1, nfet tt
-xpg1 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xpg2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xpg vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2 fingers of 5 um
 
 * OTA1 line decoupling, about 10 pF of MOS capacitance on each line at its own gate voltage
 xdp vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290 $ 10 um fingers, 0.72 to 0.82 of the full gate capacitance at the line's VGS

@@ -72,7 +72,13 @@ The settling bench ran 40 cycles at a 0.2 ns step to reach one large step in cyc
 
 ## Cost of the conversion run
 
-The 400-cycle conversion took about 820 s of ngspice analysis at tt on this machine (82 s for 40 cycles with eight runs sharing the cores). Device evaluation is three quarters of it, and four to five Newton iterations at each of about 200 time points a cycle, most of them at the clock edges. With KLU, 40 cycles took 48 s at a 2 ns step and 40 s at 5 ns, against 82 s with the default solver at 1 ns, and a 10 ns step saved nothing more. The 28 decoupling units of OTA1's bias lines became four 28-finger devices with the same 10 um fingers, which gave the same end-of-phase values to 0.02 uV and saved 5%. Device bypass saved another 25% but moved the floating summing nodes by several millivolts at random steps, so it is not used, and neither is a looser truncation tolerance (trtol=10, 10% faster), which parted the bit streams within three cycles. Leaving out both trim blocks would have saved 22%, which is why the trims' cost is noted here. Each 40-cycle comparison starts from the same held states as the conversion bench, with the comparator latch and the second integrator set, because an operating point left the latch metastable and the first bit then depended on the step.
+The 400-cycle conversion took about 820 s of ngspice analysis at tt on an earlier, faster machine of this kind (82 s for 40 cycles with eight runs sharing the cores). Device evaluation is three quarters of it, and four to five Newton iterations at each of about 200 time points a cycle, most of them at the clock edges. With KLU, 40 cycles took 48 s at a 2 ns step and 40 s at 5 ns, against 82 s with the default solver at 1 ns, and a 10 ns step saved nothing more. The 28 decoupling units of OTA1's bias lines became four 28-finger devices with the same 10 um fingers, which gave the same end-of-phase values to 0.02 uV and saved 5%. Device bypass saved another 25% but moved the floating summing nodes by several millivolts at random steps, so it is not used, and neither is a looser truncation tolerance (trtol=10, 10% faster), which parted the bit streams within three cycles. Leaving out both trim blocks would have saved 22%, which is why the trims' cost is noted here. Each 40-cycle comparison starts from the same held states as the conversion bench, with the comparator latch and the second integrator set, because an operating point left the latch metastable and the first bit then depended on the step.
+
+A second round at tt, on 40 cycles against a run at a 2.5 ns step, found no solver setting that cuts the cost without moving the states. A 20 ns largest step saved 15% of the Newton iterations but left one end-of-phase value 0.31 mV off. A looser truncation tolerance (trtol 10) on top saved 13% more and held the states within 0.05 mV in one circuit, but changed the third bit in the next. Larger trtol, chgtol of 1e-13 or 1e-12, reltol of 2e-3, and device bypass with reltol 1e-4 each changed the first bits or moved a state by more than 1 mV, and Gear integration took 60% more iterations. Raising the Newton limit per time point changed nothing, so the rejected time points are all truncation-error ones. A clock with smooth edges and no breakpoints cut the time points by two thirds but let the solver step over the clock edges, which moved every bit. The conversion therefore keeps KLU and the 5 ns step, and the cost was cut in the circuit instead.
+
+## Multi-finger devices in OTA2 and the bias block
+
+OTA2 and the bias block had each parallel group of equal units written as separate instances (for example ten 5 um units for each of OTA2's input devices). Each group is now one instance with nf fingers of the unit's width, the drains on nf/2 shared stripes. The kit's mismatch term scales with one over the square root of the whole device's W L, so one draw for an nf-finger device has the spread of the nf units' mean. This took the modulator from 537 to 483 transistors and a conversion cycle's cost down by about 8% (40 cycles at tt, 39,136 Newton iterations at 2.11 ms against 38,814 at 2.30 ms with four runs sharing the cores). OTA2's phase margin is 81.5 deg at tt (stability bench, `signoff sim` at tt), because its drains lost half of their junction area. The first integrator keeps its separate units, because it is drawn and extracted finger by finger. On this machine, which ran the first conversion deck's 40 cycles in 315 s (the calibration run of the Cost of CI section of the README), the 400-cycle conversion at ff_hot then took 788 s of CPU, 13.1 minutes, with the machine otherwise idle.
 
 ## Drawing the first integrator
 
@@ -120,7 +126,7 @@ The first integrator's settling and the start-up bench were not run at the cross
 
 ## Untrimmed offset and OTA1's swing under mismatch
 
-The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over two cycles against the bit. Fitting four cycles instead moved the offset of each of three mismatch samples at tt by at most 0.1 mV and the cascode margin at ss_hot by 0.2 mV. Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
+The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over two cycles against the bit. The run lasts three cycles and fits cycles 1 and 2, because the first active phase after the operating point is not a normal one (its fit was 2.5 mV off on two mismatch samples at tt), while cycles 1 and 2 gave the offsets of cycles 2 and 3 within 0.026 mV. Fitting four cycles instead moved the offset of each of three mismatch samples at tt by at most 0.1 mV and the cascode margin at ss_hot by 0.2 mV. Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
 
 A temperature cannot be a parameter that alterparam changes in these decks. The run's `.temp` wins over `.option temp`, and a `.if` in a deck stops ngspice on the kit's undefined parameters. A bench that sweeps temperature inside one session must use `option temp` after each `reset`.
 
