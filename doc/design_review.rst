@@ -169,7 +169,7 @@ The first whole modulator was read as netlists and waveforms and its CI was run 
      - serious
      - KLU in the transient decks only and a 5 ns step for the conversion, OTA1's line decoupling as one device a line, the settling bench started from held states for its one largest-step phase, the offset bench fitted over one cycle pair, the trim bench over three cycles, and the block benches without rows moved out of the sign-off configuration. Each change was checked against a run at half the step or without it.
      - ``.ci/run`` on a clean clone, with its CPU time printed at the end, and ``make accuracy``.
-     - The CI run of commit bfbfaef took 3372 s of CPU here (56.2 minutes), about 216 CPU-minutes on the slower machine, so the 150-minute budget is missed by 44%. Each 400-cycle run took 475 to 556 s here, about 30 to 36 minutes on the slower machine against the aim of 10 to 15. At half the step the conversion at tt kept the first integrator's end-of-phase values within 0.023 mV over the 10 phases before the bit streams parted and decoded 0.049% of span apart (``make accuracy`` at commit 36ef179).
+     - The CI run of commit 6a69239, on a machine that ran the calibration deck in 315.4 s against the slower machine's 316 s, took 7402 s of CPU (123.4 minutes), inside the 150-minute budget. One 400-cycle run at ff_hot took 13.1 minutes of CPU with the machine otherwise idle, and 21 to 22 minutes each with eight runs sharing the cores. OTA2 and the bias block were written with multi-finger devices (8% off a conversion cycle) and the offset bench shortened to three cycles, and no solver setting was found that cut more without moving the states (design notes, Cost of the conversion run). The CI run of commit bfbfaef, on a faster machine, had taken 3372 s. At half the step the conversion at tt kept the first integrator's end-of-phase values within 0.023 mV over the 10 phases before the bit streams parted and decoded 0.049% of span apart (``make accuracy`` at commit 36ef179).
    * - 19
      - OTA1 was enabled by the edge that closes the DAC plates, so at ss_hot the largest-step phase jumped to -353 mV differential within 2 ns and then slewed to +211 mV, with one output at 0.352 V, below the 0.377 V that the cascodes were sized for.
      - serious against the settling margin

@@ -35,48 +35,48 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 
 ## Results
 
-The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit bfbfaef on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml` and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit 6a69239 on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml` and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | 0.000 | -0.049 | -0.116 | 0.031 |
-| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 98.4 | 105.3 | 133.9 | 95.9 |
-| First integrator settling, drawn block alone in its configuration (ns) | 150 | extracted | 98.4 | 105.3 | 133.9 | 95.9 |
-| OTA1 loop phase margin (deg) | 55 | schematic | 89.1 | 90.0 | 90.6 | 88.5 |
-| OTA2 loop phase margin (deg) | 55 | schematic | 81.2 | 84.2 | 80.7 | 77.4 |
-| OTA1 common-mode loop phase margin (deg) | 55 | schematic | 90.8 | 91.2 | 91.2 | 91.1 |
-| OTA2 common-mode loop phase margin (deg) | 55 | schematic | 85.7 | 86.7 | 85.6 | 84.3 |
-| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 4 | 7 | 4 | 3 |
-| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 4 | 7 | 4 | 1 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | -0.037 | -0.012 | 0.092 | -0.043 |
+| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 98.4 | 104.5 | 132.4 | 97.0 |
+| First integrator settling, drawn block alone in its configuration (ns) | 150 | extracted | 98.4 | 104.5 | 132.4 | 97.0 |
+| OTA1 loop phase margin (deg) | 55 | schematic | 89.1 | 90.1 | 90.7 | 88.5 |
+| OTA2 loop phase margin (deg) | 55 | schematic | 81.5 | 84.5 | 81.0 | 77.7 |
+| OTA1 common-mode loop phase margin (deg) | 55 | schematic | 90.8 | 91.2 | 91.2 | 91.2 |
+| OTA2 common-mode loop phase margin (deg) | 55 | schematic | 85.9 | 87.0 | 85.8 | 84.5 |
+| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 4 | 6 | 4 | 3 |
+| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 4 | 7 | 4 | 0 |
 | Modulator power (uW) | 350 at tt | extracted first integrator | 324.5 | | | |
-| Untrimmed offset, 20 mismatch samples, worst (mV) | within 10, own row | extracted first integrator | -5.79 | -5.42 | -6.03 | -6.12 |
-| OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 85.2 | |
+| Untrimmed offset, 20 mismatch samples, least and greatest (mV) | within 10, own row | extracted first integrator | -3.86, 8.04 | -3.89, 7.44 | -3.94, 8.12 | -4.05, 8.19 |
+| OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 80.7 | |
 | Offset trim at code +31 (mV) | 12 to 20, own row | schematic | 16.0 | 18.3 | 18.3 | 13.8 |
 | Gain trim at code +15 (%) | 1.2 to 2.0, own row | schematic | 1.55 | 1.76 | 1.76 | 1.34 |
 | Non-overlap gap (ns) | 4, own row | schematic | | | | 5.60 |
 
-The settling stretch row (120 ns) is missed at ss_hot by 13.9 ns; it gates nothing. Power is a row at tt only. The untrimmed offset has a sigma of 2.75 to 2.98 mV over the 20 samples at each corner. The largest-step phase still kicks the wrong way, by 278 to 285 mV differential, before OTA1 has slewed the DAC charge across, and its outputs span 0.372 to 0.740 V (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 50.1 dB at ff_hot and its unity-gain frequency 14.0 MHz at ss_hot, against the plan's 60 dB and 19 MHz, which no row holds. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the decimator and its flow. None of these is built yet, so they are open in `signoff/pending`, as are the datasheet and the two planted faults that belong to the model and the decimator. The three planted faults that exist (a missing Miller capacitor in OTA2, a missing sink unit in OTA1's schematic, an unconnected Ci1 unit in the layout) are caught in CI.
+The settling stretch row (120 ns) is missed at ss_hot by 12.4 ns; it gates nothing. Power is a row at tt only. The untrimmed offset has a sigma of 2.85 to 3.16 mV over the 20 samples at each corner. The largest-step phase still kicks the wrong way, by about 285 mV differential, before OTA1 has slewed the DAC charge across (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 50.1 dB at ff_hot and its unity-gain frequency 14.0 MHz at ss_hot, against the plan's 60 dB and 19 MHz, which no row holds. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the model and the decimator and its flow. None of these is in this run, so they are open in `signoff/pending`, as are the datasheet and the two planted faults that belong to the model and the decimator. The three planted faults that exist (a missing Miller capacitor in OTA2, a missing sink unit in OTA1's schematic, an unconnected Ci1 unit in the layout) are caught in CI.
 
 The block benches were also run once, outside CI, at five crossings of the specification's ranges (`make crossings`). The non-overlap gap missed 4 ns at ff, 1.98 V and -40 C and was mended; every other row held. The design notes give the table.
 
 ## Cost of CI
 
-A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck took 80 to 84 s here with eight runs at once, so this machine is about 3.85 times faster, and the 150 CPU-minutes that CI must stay within on the slower machine are 39 CPU-minutes here.
+A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands.
 
-The CI run of commit bfbfaef took 602 s of wall time on 8 cores and 3372 s of CPU (user plus system, from `/usr/bin/time`), 56.2 minutes here and about 216 minutes on the slower machine. **That misses the 150 CPU-minute budget by 44%.** The last CI run, of commit f7e140f, gave the same figures in 622 s of wall time and 3557 s of CPU (59.3 minutes here, about 228 on the slower machine), its conversions taking 549 s each on average. On a 2-core machine as slow as the slower one it would take about 108 to 114 minutes of wall time, inside CI's 120 minutes but with little room. The four 400-cycle conversions are 60% of it and miss their own aim of 10 to 15 CPU-minutes each on the slower machine by more than twice. KLU, a 5 ns step and one decoupling device a line made a run 2.1 times faster than the first deck; device bypass, looser tolerances and coarser steps either saved nothing or moved the results, as the design notes record.
+The CI run of commit 6a69239 took 1395 s of wall time on 8 cores and 7402 s of CPU (7340 s user and 62 s system, from `/usr/bin/time` around `.ci/run`), 123.4 CPU-minutes, inside the budget. Other jobs shared the machine for part of that run, so the figure is if anything high. On a 2-core machine as slow as this one it would take about 62 minutes of wall time. One 400-cycle conversion at ff_hot took 788 s of CPU (13.1 minutes) with the machine otherwise idle, inside the 15 minutes allowed and above the 10 aimed at. With eight runs sharing the cores each conversion took 1261 to 1332 s, because the runs slow each other down.
 
-| Bench | Runs | Analysis CPU (s) | Mean a run (s) |
+| Bench | Runs | Analysis time (s) | Mean a run (s) |
 |---|---|---|---|
-| convert (400 cycles) | 4 | 2018 | 505 (475 at ff_hot to 556 at ss_cold) |
-| offset and OTA1 swing (20 mismatch samples each) | 100 | 558 | 5.6 |
-| startup (51 cycles) | 4 | 277 | 69 |
-| trim | 4 | 135 | 34 |
-| settle, modulator configuration | 4 | 29 | 7.3 |
-| settle, first integrator configuration | 4 | 33 | 8.3 |
-| stability, with the OTA2 fault's runs | 8 | 22 | 2.8 |
-| edges | 1 | 16 | 16 |
+| convert (400 cycles) | 4 | 5154 | 1289 (1261 at ss_hot to 1332 at ss_cold) |
+| offset and OTA1 swing (20 mismatch samples each) | 102 | 1298 | 12.7 |
+| startup (51 cycles) | 4 | 1045 | 261 |
+| trim | 4 | 376 | 94 |
+| settle, modulator configuration | 4 | 97 | 24 |
+| settle, first integrator configuration | 4 | 46 | 12 |
+| stability, with the OTA2 fault's runs | 4 | 23 | 5.8 |
+| edges | 1 | 42 | 42 |
 
-The rest of the CPU is signoff's own work (netlists, extraction, DRC and LVS) and the tests.
+Analysis time is ngspice's own clock, which counts time spent waiting for a core, so its sum (8081 s) exceeds the run's CPU. The rest of the CPU is signoff's own work (netlists, extraction, DRC and LVS) and the tests.
 
 ## Using it
 
