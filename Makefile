@@ -4,11 +4,11 @@ CONFIG := signoff/fluxsd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := convert settle stability startup edges offset trim
+BENCHES := convert settle stability startup edges offset trim model decimator flow
 BLOCK_BENCHES := decision int2_block
 GDS := build/gds/integrator1.gds
 
-.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) $(BLOCK_BENCHES) review trim-codes
+.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) $(BLOCK_BENCHES) review trim-codes spectra trim-samples plots
 
 setup: build/.setup
 
@@ -55,9 +55,9 @@ ACCURACY := build/accuracy
 
 accuracy: setup $(GDS)
 	$(SIM) convert --corner $(CORNER) --out $(ACCURACY)/step & \
-	$(SIM) convert --corner $(CORNER) --at sim_step=2.5n --out $(ACCURACY)/half & \
+	$(SIM) convert --corner $(CORNER) --at sim_max=5n --out $(ACCURACY)/half & \
 	wait
-	$(PYTHON) -m fluxsd.accuracy $(ACCURACY)/half/spec/convert/$(CORNER)_sim_step_2.5n/convert.txt \
+	$(PYTHON) -m fluxsd.accuracy $(ACCURACY)/half/spec/convert/$(CORNER)_sim_max_5n/convert.txt \
 	    $(ACCURACY)/step/spec/convert/$(CORNER)/convert.txt
 
 # runs for the design review's findings; results are recorded in doc/design_review.rst
@@ -84,3 +84,19 @@ trim-codes: setup $(GDS)
 	    $(SIM) convert --corner tt $$(echo $$code | sed 's/,/ --at /g; s/^/--at /') \
 	        --out $(REVIEW)/trim_$$(echo $$code | tr ',=' '__') & \
 	done; wait
+
+# the longer records: full spectra from the model at every corner (2^20 cycles), the trim
+# procedure over 20 mismatch samples at every corner, and the datasheet's plots from them
+RECORDS := build/records
+
+spectra: setup $(GDS)
+	$(SIM) model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at spectrum_cycles=1048576 --out $(RECORDS)/spectra
+
+trim-samples: setup $(GDS)
+	for corner in tt ss_cold ss_hot ff_hot; do \
+	    $(SIM) model --corner $$corner --samples 20 --out $(RECORDS)/trim_$$corner; \
+	done
+
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) scripts/plots.py

@@ -74,7 +74,7 @@ vcref cref_right 0 0.25
 echo "trim: charge of Cs1 for a 0.25 V step, then each code"
 
 * measure the third cycle's phase 2
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qref integ i(vcref) from=9.7656e-07 to=1.1719e-06
 set qref_kept = $&qref
 meas tran qp0 integ i(vsump) from=9.7656e-07 to=1.1719e-06
@@ -85,7 +85,7 @@ set qn0_kept = $&qn0
 * offset code +1 and +31 (sign 1), -31 (sign 0)
 alter vofs5 dc = 1.8
 alter vofs0 dc = 1.8
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qp1 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qp1_kept = $&qp1
 meas tran qn1 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
@@ -94,13 +94,13 @@ alter vofs4 dc = 1.8
 alter vofs3 dc = 1.8
 alter vofs2 dc = 1.8
 alter vofs1 dc = 1.8
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qp31 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qp31_kept = $&qp31
 meas tran qn31 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qn31_kept = $&qn31
 alter vofs5 dc = 0
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qpm31 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qpm31_kept = $&qpm31
 meas tran qnm31 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
@@ -118,13 +118,13 @@ alter vgain3 dc = 1.8
 alter vgain2 dc = 1.8
 alter vgain1 dc = 1.8
 alter vgain0 dc = 1.8
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qgp15 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qgp15_kept = $&qgp15
 meas tran qgn15 integ i(vsumn) from=9.7656e-07 to=1.1719e-06
 set qgn15_kept = $&qgn15
 alter vgain4 dc = 0
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.2n
 meas tran qgpm15 integ i(vsump) from=9.7656e-07 to=1.1719e-06
 set qgpm15_kept = $&qgpm15
 meas tran qgnm15 integ i(vsumn) from=9.7656e-07 to=1.1719e-06

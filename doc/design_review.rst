@@ -268,3 +268,49 @@ A second reviewer who had no part in it worked cases through the start-up aid. I
      - The design notes give the ramp dependence. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp.
      - ``startup`` with 45 and 60 us ramps at ss_cold (the reviewer's copies of the deck).
      - Both start-up figures were 0 cycles.
+
+Review of the model, the trim procedure and their benches
+---------------------------------------------------------
+
+A reviewer who had no part in them worked cases through the real-number model, the trim procedure's second pass, the model bench's parameters and noise estimate and the agreement comparison, by hand arithmetic, short model runs, three band-limited noise runs and two offset-bench runs with a source in series with OTA1's input. It found the offset bench's parameter arithmetic (signs, the steps over 31 and 15 codes, the DAC level), the single count of the finite-gain leak, the trim procedure inside its range, the drift samples and the agreement comparison sound. Over 147 starting states the model's decoded value at +0.25 of full scale spread by 0.024% of span.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 30
+     - The noise estimate took OTA1's input-referred noise to the modulator's input with a factor of 1. Every capacitor that phase 1 resets picks up the summing-node voltage in phase 2, so the factor is the reset capacitance over Cs1: 1.303 from a 1 mV source in series with OTA1's input in the offset bench (0.0236 to 1.3267 mV of offset), 1.298 from the units. The white floor was also read at 1 to 3 MHz, where the sinks' flicker still lifts it (24.6 to 28.9 against 22.3 nV/rtHz at 10 to 20 MHz), and the trims were counted as 48 units a side instead of 23.
+     - major
+     - The OTA's noise power is multiplied by the square of the reset capacitance over Cs1, the floor is read at 10 to 20 MHz, and the trims count 23 units a side.
+     - ``tests/test_blocks.py`` (flat and flicker spectra with known answers) and the model bench at every corner.
+     - At tt OTA1's in-band noise is 33.8 uVrms against kT/C's 10.6 uVrms, and the SNDR 73.7 dB (model bench at tt on the working copy of commit d25b97c).
+   * - 31
+     - The SNDR misses 78 dB at every corner because of OTA1's noise. The NMOS folding sinks give 89% of OTA1's noise power in band (the per-device noise summary at tt), against a budget for the whole OTA of 60% of the kT/C power.
+     - serious, a binding row
+     - Three attempts are recorded in the design notes, section Noise of OTA1. Longer and wider sinks cut the flicker, but the sinks' thermal noise (840 uS of gm against the input devices' 400 uS, with no room for a lower gm/ID under the lowest output) leaves the row unmet without a new split of OTA1's currents and a new drawing of the first integrator.
+     - The model bench's ``sndr_db`` at every corner.
+     - Open, in ``signoff/pending`` with its best figure.
+   * - 32
+     - The trim procedure stops with an error when the second pass asks for a code one beyond the range, even where the end code would meet the limit (an offset of +15.75 mV with nominal steps asks for 32, where 31 would leave 0.25 mV).
+     - moderate
+     - None. The specification makes a code that would leave the range an error, never a clamped or wrapped code. The range is 31 steps of 0.49 mV at tt, about 4.6 sigma of the untrimmed offset, so such a part is a rare yield loss, and the error names it.
+     - ``tests/test_trim.py`` (the out-of-range cases raise).
+     - As specified.
+   * - 33
+     - The settling model timed OTA1's active time from the first 2% of the step, before the DAC kick throws the output to -285 mV, so it reached 0.1% at 72 to 78 ns against the transistors' 98.4 ns at tt. It also carries the whole end-of-phase error forward in x1, where charge conservation carries about a fifth of it.
+     - minor
+     - The active time now counts from the first 2% after the kick. The carried error is left whole, which overstates it. At every sign-off corner the error left at the end of the phase is below 1e-7 of the step, so neither moves a figure.
+     - ``tests/test_blocks.py`` (a step with a kick before it).
+     - The active time at tt is 166.5 ns.
+   * - 34
+     - The first integrator's leak took 1 - a1/A, which misses the same reset capacitance over Cs1 (5.1e-4 a cycle at tt instead of 3.9e-4).
+     - minor
+     - The leak is 1 - 1.298 a1/A.
+     - ``tests/test_blocks.py`` and the agreement row.
+     - 0.012% of gain at tt.

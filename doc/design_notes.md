@@ -74,7 +74,9 @@ The settling bench ran 40 cycles at a 0.2 ns step to reach one large step in cyc
 
 The 400-cycle conversion took about 820 s of ngspice analysis at tt on an earlier, faster machine of this kind (82 s for 40 cycles with eight runs sharing the cores). Device evaluation is three quarters of it, and four to five Newton iterations at each of about 200 time points a cycle, most of them at the clock edges. With KLU, 40 cycles took 48 s at a 2 ns step and 40 s at 5 ns, against 82 s with the default solver at 1 ns, and a 10 ns step saved nothing more. The 28 decoupling units of OTA1's bias lines became four 28-finger devices with the same 10 um fingers, which gave the same end-of-phase values to 0.02 uV and saved 5%. Device bypass saved another 25% but moved the floating summing nodes by several millivolts at random steps, so it is not used, and neither is a looser truncation tolerance (trtol=10, 10% faster), which parted the bit streams within three cycles. Leaving out both trim blocks would have saved 22%, which is why the trims' cost is noted here. Each 40-cycle comparison starts from the same held states as the conversion bench, with the comparator latch and the second integrator set, because an operating point left the latch metastable and the first bit then depended on the step.
 
-A second round at tt, on 40 cycles against a run at a 2.5 ns step, found no solver setting that cuts the cost without moving the states. A 20 ns largest step saved 15% of the Newton iterations but left one end-of-phase value 0.31 mV off. A looser truncation tolerance (trtol 10) on top saved 13% more and held the states within 0.05 mV in one circuit, but changed the third bit in the next. Larger trtol, chgtol of 1e-13 or 1e-12, reltol of 2e-3, and device bypass with reltol 1e-4 each changed the first bits or moved a state by more than 1 mV, and Gear integration took 60% more iterations. Raising the Newton limit per time point changed nothing, so the rejected time points are all truncation-error ones. A clock with smooth edges and no breakpoints cut the time points by two thirds but let the solver step over the clock edges, which moved every bit. The conversion therefore keeps KLU and the 5 ns step, and the cost was cut in the circuit instead.
+A second round at tt, on 40 cycles against a run at a 2.5 ns step, found no solver setting that cuts the cost without moving the states. A 20 ns largest step saved 15% of the Newton iterations but left one end-of-phase value 0.31 mV off. A looser truncation tolerance (trtol 10) on top saved 13% more and held the states within 0.05 mV in one circuit, but changed the third bit in the next. Larger trtol, chgtol of 1e-13 or 1e-12, reltol of 2e-3, and device bypass with reltol 1e-4 each changed the first bits or moved a state by more than 1 mV, and Gear integration took 60% more iterations. Raising the Newton limit per time point changed nothing, so the rejected time points are all truncation-error ones. A clock with smooth edges and no breakpoints cut the time points by two thirds but let the solver step over the clock edges, which moved every bit. A 10 ns largest step with the 5 ns print step, the one setting left that held, saved 9% of the iterations, and over the full 400 cycles at tt it kept the end-of-phase values within 0.039 mV of the 5 ns run over the 19 phases before the streams parted and decoded 0.024% of span apart (0.24878 against 0.24927, the 5 ns run being the CI run of commit 6a69239), so the conversion now runs with it. The rest of the cost was cut in the circuit.
+
+The trim bench integrates the trim branches' charge into held summing nodes, so its largest step sets its accuracy. At 0.2 ns instead of 0.1 ns, the figures at tt moved by 0.6% (offset at code +31, 15.95 against 16.04 mV), 1.0% (gain at code +15, 1.530 against 1.546%), 0.2% (end-step ratio) and 0.01 fC (common-mode charge), far inside their rows, and the bench took half the time, so it runs at 0.2 ns. At 2 ns the Cs1 reference charge alone moved by 1.4%, which is why the step is not larger. CI also runs four simulations at a time instead of eight, because 40 cycles of the conversion took 49% more CPU with four runs sharing the cores than alone, and the 400-cycle runs of CI took 61% more with eight.
 
 ## Multi-finger devices in OTA2 and the bias block
 
@@ -137,3 +139,21 @@ A planted fault that left out one of OTA2's Miller capacitors gave an OTA2 phase
 ## Start-up aid for the summing nodes
 
 The common-mode capacitors return the summing nodes to vcm at only 3 to 4% a cycle, so after power-up they took 43 cycles at ss_cold to come within 25 mV of vcm (start-up bench at commit a2a183c). The start-up aid (`spice/startup_cm.spice`) switches six more 375 fF units a side onto the summing nodes, connected as the common-mode capacitors are, for a window of 36 to 44 cycles after a 2 us supply ramp (19 to 31 after a 20 us ramp), which corrects about 20% of the error a cycle. The window is counted in clock cycles: a 460 fF timer capacitor from vdd is lifted by the supply ramp, every phase 1 shares it with a 14 fF capacitor that phase 2 empties, and a Schmitt trigger closes the window at 0.28 to 0.31 of vdd. Its length depends on a capacitor ratio and a fraction of vdd rather than on a device current, but it also shortens with the ramp, because the pump already runs while the supply rises: at tt the window stays open 37, 31, 22, 13 and 5 cycles after ramps of 2, 10, 20, 30 and 40 us, and it has closed by the end of a 60 us ramp. Slow ramps still start cleanly, because the common-mode capacitors return the summing nodes during the ramp itself (both start-up figures are 0 cycles after 45 and 60 us ramps at ss_cold). The window opens only from the ramp's coupling onto the timer, so a supply that starts at 0.6 of its final value, or a brown-out that stays above about 0.55 V, leaves it shut. After a 30 us dip to 1.2 V at ss_cold the summing nodes were 172 mV from vcm and still 26 mV off 50 cycles later, returning at the common-mode capacitors' 3 to 4% a cycle, as without the aid. A start from a supply level (a detector that trips near 1.5 V with hysteresis, or a reset from the chip's power-on reset) is not built. With the window closed the plates stay at vcm, and the only new load on each summing node is one minimum switch, whose junction leaks about 7 pA to the substrate at 125 C, the same on both sides as every existing switch on these nodes. The summing nodes are now ready in 4, 7, 4 and 1 cycles at tt, ss_cold, ss_hot and ff_hot, and the output common modes in 4, 7, 4 and 3 (start-up bench, first integrator extracted, CI run of commit bfbfaef). Two earlier versions failed after a 1 us supply drop. A strong hold on the timer beat the ramp's coupling current, and a weak hold still lost a 20 us re-ramp because the Schmitt's rising threshold was out of reach. The hold was removed, so the timer now settles through its n+ diffusions alone, and the Schmitt has no NMOS-side feedback.
+
+## Trim procedure's second pass
+
+The plan's procedure reads the part at +-0.25 of full scale, sets both codes from the signed steps of the block simulation, reads again and moves each code one step toward the smaller residual. With a drawn step 30% off the simulated one, a 9 mV offset leaves the first code about five steps out, so one step cannot reach half a step. The second pass therefore scales each step by how far the first code really moved the reading and recomputes that code once. A code of zero measured no step, so it tries its neighbour instead. For each code the setting with the smaller residual is kept, with one more reading if that pair of codes was never read together. A trim takes four to eight readings, and the tests hold every case of a step 30% above or below nominal, of both signs, within half a step.
+
+## Noise of OTA1
+
+The model bench's `.noise` run of OTA1 in its active-phase connection gives an input-referred noise of 360 nV/rtHz at 1 kHz and 138 nV/rtHz at 10 kHz, falling to about 22 nV/rtHz at 10 to 20 MHz (tt, schematic OTA1 with the extracted wiring loads). The contributions at 1 kHz show the cause: the 24 NMOS folding sinks (5 by 1 um units) give 88% of the output noise power, the input pair 5% and the common-mode pair 3%. The noise reaches the modulator's input multiplied by the capacitance that phase 1 resets over Cs1 (1.30, design review row 30), so in the 176 Hz to 10 kHz band that the SNDR counts OTA1 gives 33.8 uVrms against 10.6 uVrms of kT/C, where the plan's budget for OTA1 is 60% of the kT/C power. The model then gives 73.7 dB of SNDR at tt, short of the specification's 78 dB (model bench at tt on the working copy of commit d25b97c). This is the first of the recorded attempts on the SNDR row, the design as drawn.
+
+Two more attempts were run on copies of the schematic with the model bench at tt, whose noise run uses the schematic OTA1 and the bias block. With the sinks and their bias reference at 20 by 4 um (attempt 2), OTA1's in-band noise fell to 19.0 uVrms and the whole to 21.8 uVrms, and OTA1's phase margin at ss_hot went from 90.7 to 78.9 deg. With the input pair also doubled to 160 um (attempt 3), OTA1 gave 17.9 uVrms and the whole 20.8 uVrms, with a margin of 77.8 deg. Those totals limit the SNR to 78.2 and 78.6 dB before the quantization noise, so neither reaches 78 dB of SNDR with margin. In both copies the drawn first integrator kept its 5 by 1 um sinks under the new bias reference, so their offset, settling and gain figures, and with them the model's SNDR there (75.0 and 75.1 dB), are not the design's, and only the noise figures stand. What is left is the sinks' thermal noise. They carry 60 uA a side at a gm/ID of 14 (840 uS against the input devices' 400 uS), and the lowest output of 0.377 V leaves them no room for a lower gm/ID, so meeting 78 dB at every corner needs a new split of OTA1's currents (less folded current, or more in the input pair within the 350 uW) and a new drawing of the first integrator.
+
+## Planted fault of the gain trim
+
+A first planted fault moved one weight-8 unit of the gain trim's sump side onto the sumn side's right plate. It lowered the model's gain step from 0.101% to 0.087% a code at tt, which is inside the 0.08% to 0.134% that code 15 needs for the 1.2% to 2.0% range, so the trim would still have worked and no row failed. A slip that matters is the sign-select pair of the sump side's bit-1 branch with its gates swapped. It halves both signed steps (0.050% and -0.049% a code at tt), below the range that the trim needs, and the model bench's step rows catch it.
+
+## Block simulations inside the command benches
+
+The model and conversion benches build their ngspice decks from the project's own benches on the sign-off header and netlist. Three faults were found while doing so. The second integrator's block bench carried its own `.lib` call of the kit, which a command bench must drop, as signoff drops it from a deck bench. The settling deck needs the quantizer and the kit's standard buffer of the top level, so both benches list every cell and include the kit's standard-cell netlist. The offset bench probes OTA1's folding nodes by their schematic names (`xint1.xota.foldn`), which the extracted first integrator has as flat names (`xint1.xota_foldn`), so the probes are rewritten to the extracted names.
