@@ -35,11 +35,12 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 
 ## Results
 
-The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit 6a69239 on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml` and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every transistor bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit a8512bc on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml`, with the SNDR row its only failure, and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet (`doc/datasheet.md`) has the same results with the model's parameters and the longer records.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | -0.037 | -0.012 | 0.092 | -0.043 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | -0.061 | -0.018 | 0.031 | -0.092 |
+| Model minus transistors on that decoded value (% of span) | within 0.5 | model and extracted first integrator | 0.092 | 0.031 | -0.037 | 0.104 |
 | First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 98.4 | 104.5 | 132.4 | 97.0 |
 | First integrator settling, drawn block alone in its configuration (ns) | 150 | extracted | 98.4 | 104.5 | 132.4 | 97.0 |
 | OTA1 loop phase margin (deg) | 55 | schematic | 89.1 | 90.1 | 90.7 | 88.5 |
@@ -49,13 +50,19 @@ The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,
 | Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 4 | 6 | 4 | 3 |
 | Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 4 | 7 | 4 | 0 |
 | Modulator power (uW) | 350 at tt | extracted first integrator | 324.5 | | | |
-| Untrimmed offset, 20 mismatch samples, least and greatest (mV) | within 10, own row | extracted first integrator | -3.86, 8.04 | -3.89, 7.44 | -3.94, 8.12 | -4.05, 8.19 |
+| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 73.7 | 74.4 | 72.8 | 72.6 |
+| Offset before trim, 20 mismatch samples, least and greatest (mV) | reported; within 10, own row | model; extracted first integrator | -3.86, 8.03 | -3.89, 7.44 | -3.94, 8.12 | -4.05, 8.19 |
+| Offset after trim, 20 samples (mV) | within 0.4 at tt | model | -0.225, 0.199 | | | |
+| Offset drift across 1.62 to 1.98 V and -40 to 125 C with the 27 C codes, 20 samples (mV) | within 1.5 at tt | model | -0.496, 0.198 | | | |
+| Gain error after trim, 20 samples (%) | within 0.2 at tt | model | -0.047, 0.038 | | | |
 | OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 80.7 | |
-| Offset trim at code +31 (mV) | 12 to 20, own row | schematic | 16.0 | 18.3 | 18.3 | 13.8 |
-| Gain trim at code +15 (%) | 1.2 to 2.0, own row | schematic | 1.55 | 1.76 | 1.76 | 1.34 |
+| Offset trim at code +31 (mV) | 12 to 20, own row | schematic | 15.9 | 18.2 | 18.2 | 13.8 |
+| Gain trim at code +15 (%) | 1.2 to 2.0, own row | schematic | 1.53 | 1.72 | 1.74 | 1.38 |
 | Non-overlap gap (ns) | 4, own row | schematic | | | | 5.60 |
+| Decimator bench failures, reset test unknown outputs | 0, 0 | logic | 0, 0 | | | |
+| Decimator flow: route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with 5% derate (ns) | 0, above 0 | logic, routed | 0; 176.8, 0.78; 182.6, 0.21 | | | |
 
-The settling stretch row (120 ns) is missed at ss_hot by 12.4 ns; it gates nothing. Power is a row at tt only. The untrimmed offset has a sigma of 2.85 to 3.16 mV over the 20 samples at each corner. The largest-step phase still kicks the wrong way, by about 285 mV differential, before OTA1 has slewed the DAC charge across (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 50.1 dB at ff_hot and its unity-gain frequency 14.0 MHz at ss_hot, against the plan's 60 dB and 19 MHz, which no row holds. The offset, gain, drift and SNDR rows come from the real-number model, and the agreement, decimator and flow rows from the model and the decimator and its flow. None of these is in this run, so they are open in `signoff/pending`, as are the datasheet and the two planted faults that belong to the model and the decimator. The three planted faults that exist (a missing Miller capacitor in OTA2, a missing sink unit in OTA1's schematic, an unconnected Ci1 unit in the layout) are caught in CI.
+The SNDR row is missed at every corner and stands in `signoff/pending` with its best figure. OTA1's NMOS folding sinks set its noise, 33.8 uVrms in band at tt against 10.6 uVrms of kT/C, and the design notes (section Noise of OTA1) record three attempts and what a fix needs: a new split of OTA1's currents and a new drawing of the first integrator. The settling stretch row (120 ns) is missed at ss_hot by 12.4 ns; it gates nothing. The noise is an estimate from `.noise` and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The largest-step phase still kicks the wrong way, by about 285 mV differential, before OTA1 has slewed the DAC charge across (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 49.8 dB at ff_hot and its unity-gain frequency 14.1 MHz at ss_hot, against the plan's 60 dB and 19 MHz; the model carries both. Five planted faults are caught in CI: a missing Miller capacitor in OTA2, a gain-trim sign pair with swapped gates (it halves the model's gain steps), a decimator integrator one bit too narrow, a missing sink unit in OTA1's schematic and an unconnected Ci1 unit in the layout.
 
 The block benches were also run once, outside CI, at five crossings of the specification's ranges (`make crossings`). The non-overlap gap missed 4 ns at ff, 1.98 V and -40 C and was mended; every other row held. The design notes give the table.
 
@@ -63,24 +70,27 @@ The block benches were also run once, outside CI, at five crossings of the speci
 
 A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands.
 
-The CI run of commit 6a69239 took 1395 s of wall time on 8 cores and 7402 s of CPU (7340 s user and 62 s system, from `/usr/bin/time` around `.ci/run`), 123.4 CPU-minutes, inside the budget. Other jobs shared the machine for part of that run, so the figure is if anything high. On a 2-core machine as slow as this one it would take about 62 minutes of wall time. One 400-cycle conversion at ff_hot took 788 s of CPU (13.1 minutes) with the machine otherwise idle, inside the 15 minutes allowed and above the 10 aimed at. With eight runs sharing the cores each conversion took 1261 to 1332 s, because the runs slow each other down.
+The CI run of commit a8512bc took 1724 s of wall time and 6596 s of CPU (6530 s user and 65 s system, from `/usr/bin/time` around `.ci/run`), 109.9 CPU-minutes, inside the budget. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. On a 2-core machine as slow as this one CI would take about 55 minutes of wall time. One 400-cycle conversion at ff_hot took 788 s of CPU (13.1 minutes) with the machine otherwise idle, inside the 15 minutes allowed and above the 10 aimed at.
 
-| Bench | Runs | Analysis time (s) | Mean a run (s) |
+| Bench | Runs | Time (s) | Mean a run (s) |
 |---|---|---|---|
-| convert (400 cycles) | 4 | 5154 | 1289 (1261 at ss_hot to 1332 at ss_cold) |
-| offset and OTA1 swing (20 mismatch samples each) | 102 | 1298 | 12.7 |
-| startup (51 cycles) | 4 | 1045 | 261 |
-| trim | 4 | 376 | 94 |
-| settle, modulator configuration | 4 | 97 | 24 |
-| settle, first integrator configuration | 4 | 46 | 12 |
-| stability, with the OTA2 fault's runs | 4 | 23 | 5.8 |
-| edges | 1 | 42 | 42 |
+| convert (400 cycles, then the model's block simulations) | 4 | 3285 | 821 (791 at tt to 857 at ss_cold), ngspice's analysis of the 400 cycles |
+| model (20 samples at tt and the four corners) | 24 | 1311 | 55, from the run folders' times |
+| offset and OTA1 swing (20 mismatch samples each) | 82 | 690 | 8.4, from the run folders' times |
+| startup (51 cycles) | 4 | 429 | 107 |
+| flow (OpenROAD on sky130hd) | 1 | 259 | 259, CPU of the flow script when built |
+| trim | 4 | 111 | 28 |
+| settle, modulator configuration | 4 | 43 | 11 |
+| settle, first integrator configuration | 4 | 43 | 11 |
+| edges | 1 | 20 | 20 |
+| stability | 4 | 11 | 2.8 |
+| decimator (cocotb bench and reset test) | 1 | 17 | 17, CPU when built |
 
-Analysis time is ngspice's own clock, which counts time spent waiting for a core, so its sum (8081 s) exceeds the run's CPU. The rest of the CPU is signoff's own work (netlists, extraction, DRC and LVS) and the tests.
+The rest of the CPU is the faults' reruns, signoff's own work (netlists, extraction, DRC and LVS) and the tests (50 s).
 
 ## Using it
 
-You need the sign-off command `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. ngspice 45, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and Python 3.11 with numpy, pytest and gdstk are needed as well; `make setup` installs the packages.
+You need the sign-off command `signoff`, which the project uses to judge every figure. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`. ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT` and Python 3.11 with numpy, pytest, gdstk and cocotb are needed as well; `make setup` installs the packages.
 
 On a fresh machine two commands do everything:
 
@@ -89,7 +99,7 @@ make convert CORNER=tt    # draws the first integrator, then the 400-cycle conve
 make test                 # the measurement and sizing tests
 ```
 
-Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make offset`, `make trim`, `make edges`, and `make decision` and `make int2_block` from the block configuration `benches/blocks.toml`). `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at the crossing corners of `benches/crossings.toml`, `make accuracy` compares the conversion with a run at half its step, `make review` repeats the runs of the design review, `make trim-codes` converts at several trim codes, `make picture` redraws `doc/integrator1_layout.png` and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
+Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make offset`, `make trim`, `make edges`, `make model`, `make decimator`, `make flow`, and `make decision` and `make int2_block` from the block configuration `benches/blocks.toml`). `make spectra` runs the model bench at every corner with spectra of 2^20 cycles, `make trim-samples` runs the trim procedure over 20 mismatch samples at every corner, and `make plots` draws the datasheet's plots from the spectra's runs. `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at the crossing corners of `benches/crossings.toml`, `make accuracy` compares the conversion with a run at half its step, `make review` repeats the runs of the design review, `make trim-codes` converts at several trim codes, `make picture` redraws `doc/integrator1_layout.png` and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
 
 ## Layout of the repository
 
@@ -97,9 +107,13 @@ Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `
 |---|---|
 | spice/ | one block a file, and the top level `fluxsd.spice` |
 | layout/ | the gdstk script of the first integrator and the script that draws its picture |
-| benches/ | ngspice testbenches, the fixture around the macro, and the block and crossing configurations |
-| fluxsd/ | measurement code that the benches call (decoding, settling, phase margin, power, start-up, step accuracy) |
+| benches/ | ngspice testbenches, the fixture around the macro, the block and crossing configurations, and the decimator's cocotb bench and reset test |
+| fluxsd/ | measurement code that the benches call (decoding, settling, phase margin, power, start-up, step accuracy, SNDR, sinc3 reference), the block simulations of the model and conversion benches, the model runner and the trim procedure |
+| model/ | the real-number model and its Verilator testbench |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's OpenROAD flow script and its settings |
+| scripts/ | the set-up script and the generator of the datasheet's plots |
 | sizing/ | the gm/ID and delay tables and their generator |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | the datasheet, design notes, the design review table and the plots |
 | tests/ | pytest tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -157,3 +157,7 @@ A first planted fault moved one weight-8 unit of the gain trim's sump side onto 
 ## Block simulations inside the command benches
 
 The model and conversion benches build their ngspice decks from the project's own benches on the sign-off header and netlist. Three faults were found while doing so. The second integrator's block bench carried its own `.lib` call of the kit, which a command bench must drop, as signoff drops it from a deck bench. The settling deck needs the quantizer and the kit's standard buffer of the top level, so both benches list every cell and include the kit's standard-cell netlist. The offset bench probes OTA1's folding nodes by their schematic names (`xint1.xota.foldn`), which the extracted first integrator has as flat names (`xint1.xota_foldn`), so the probes are rewritten to the extracted names.
+
+## False operating point of OTA2 under mismatch
+
+The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths also admit a state with both of OTA2's outputs at the supply (the bench's own comment notes it at ss_cold). Its seeded node voltages avoid that state at every corner without mismatch, but in 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) the operating point landed there. OTA2's loop gain then read about -240 dB, the model bench gave the second integrator a retention of -5.5e12, the model read 0 at both trim inputs and the trim procedure stopped, so those samples gave no trimmed figures. CI's samples at tt all landed in the right state. The bench does not yet check the operating point before it takes the loop gains, which stands in `signoff/pending`.

@@ -1,0 +1,145 @@
+# fluxsd datasheet
+
+fluxsd is a second-order, 1-bit, fully differential delta-sigma modulator hard macro on SKY130, the housekeeping ADC of a power-management chip. It converts a ±0.5 V differential input over a 10 kHz band at 128 times oversampling from a 2.56 MHz clock, on 1.62 to 1.98 V and -40 to 125 C. The first integrator is a switched opamp: its OTA is powered only while it integrates and its outputs are pulled to vcmo in the other phase, so every switch is an NMOS between 0 and 0.5 V or a PMOS at the supply, and no floating series switch is left to fail in slow, cold silicon. A sinc3 decimator by 128 turns the bit stream into 22-bit words at 20 kHz, and two static trim words set the offset and the gain in production.
+
+The loop computes, once a clock period,
+
+    x1[n] = x1[n-1] + a1 (u[n] - v[n])
+    x2[n] = x2[n-1] + c x1[n] - d v[n]
+    v[n+1] = sign(x2[n])
+
+with a1 = 1/5, c = 1/2 and d = 1/10, so the noise transfer function is (1 - z^-1)^2. Full scale is ±0.5 V differential.
+
+## Ports
+
+| Pin | Kind | Level | Use |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | |
+| inp, inn | analog input | 0 to 0.5 V each | full scale ±0.5 V differential, from up to 500 ohm |
+| vrefp, vrefn | reference | 0.5 V, 0 V | DAC levels, from a buffer of 50 ohm or less |
+| vcm | reference | 0.25 V | OTA input common mode and switch level |
+| vcmo | reference | 0.5 V | OTA output common mode |
+| ibias | bias | 5 uA into the pin | bias current |
+| clk | digital input | 2.56 MHz, 50% duty | phase 1 while high |
+| ofs5 to ofs0 | static digital | 100000 is zero | offset trim, ofs5 the sign (1 raises the reading), ofs4 to ofs0 the magnitude |
+| gain4 to gain0 | static digital | 10000 is zero | gain trim, gain4 the sign (1 raises the gain), gain3 to gain0 the magnitude |
+| bit | digital output | valid from 10 ns after the falling clk edge to the next | 1 means the input is above the feedback level |
+
+The decimator (`rtl/decimator.sv`) takes the bit on the modulator clock.
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk | input | 1 | modulator clock, one bit a rising edge |
+| rst_n | input | 1 | asynchronous active-low reset, clears every register |
+| bit_in | input | 1 | modulator bit, 1 for +full scale |
+| data | output | 22 | unsigned word: 0 is -full scale, 2^20 zero input, 2^21 +full scale |
+| valid | output | 1 | high for one clock cycle when data holds a new word, once every 128 cycles |
+
+A word decodes as 2 data / 2^21 - 1 in fractions of full scale. The word at edge k is the weighted sum of the bits at edges k-384 to k-3, so the group delay is 193.5 clock cycles (75.6 us). The first three words after reset still hold the cleared state, and after a step at the input the words settle within four words.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Clock | 2.56 MHz, 50% duty, 1 ns edges |
+| Input common mode | 0.1 to 0.4 V tested (0 to 0.5 V allowed) |
+| Sign-off corners | tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C), ff_hot (1.98 V, 125 C, low R and C) |
+
+## Results
+
+Every figure below comes from the CI run of commit a8512bc (`.ci/run` on a clean clone), unless its row names another run. Transistor figures simulate the drawn first integrator's Magic extraction with every other block from its schematic, and model figures come from the real-number model with parameters from block simulations at the same corner and sample.
+
+| Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | transistors, extracted | -0.061 | -0.018 | 0.031 | -0.092 |
+| Model minus transistors on that decoded value (% of span) | within 0.5 | model and transistors | 0.092 | 0.031 | -0.037 | 0.104 |
+| Settling of the largest step (220 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 98.4 | 104.5 | 132.4 | 97.0 |
+| OTA1, OTA2 loop phase margin (deg) | 55 | schematic | 89.1, 81.5 | 90.1, 84.5 | 90.7, 81.0 | 88.5, 77.7 |
+| Common-mode loop phase margins (deg) | 55 | schematic | 90.8, 85.9 | 91.2, 87.0 | 91.2, 85.8 | 91.2, 84.5 |
+| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 4 | 6 | 4 | 3 |
+| Power (uW) | 350 at tt | transistors, extracted | 324.5 | | | |
+| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 73.7 | 74.4 | 72.8 | 72.6 |
+| In-band noise, kT/C and OTA1, input-referred (uVrms) | | estimate | 10.6, 33.8 | 8.8, 30.3 | 11.5, 37.4 | 13.0, 37.4 |
+| Offset before trim, 20 samples (mV) | reported | model | -3.86 to 8.03 | | | |
+| Offset after trim, 20 samples (mV) | within 0.4 | model | -0.225 to 0.199 | | | |
+| Offset drift with the 27 C codes, 1.62 to 1.98 V and -40 to 125 C, 20 samples (mV) | within 1.5 | model | -0.496 to 0.198 | | | |
+| Gain error after trim, 20 samples (%) | within 0.2 | model | -0.047 to 0.038 | | | |
+| Offset step a code, sign 1 and sign 0 (mV) | | transistors, extracted | 0.494, -0.493 | 0.568, -0.568 | 0.568, -0.574 | 0.423, -0.425 |
+| Gain step a code, sign 1 and sign 0 (%) | | transistors, extracted | 0.101, -0.098 | 0.116, -0.112 | 0.111, -0.113 | 0.085, -0.084 |
+| Untrimmed gain error of the first integrator (%) | | transistors, extracted | 0.218 | 0.113 | 0.066 | 0.117 |
+| OTA1 DC gain (dB) | | schematic | 54.1 | 56.6 | 52.4 | 49.8 |
+| Decimator bench failures, reset test unknown outputs | 0, 0 | logic | 0, 0 | | | |
+| Decimator flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95, 5% derate (ns) | 0; above 0 | logic, routed | 0; 176.8, 0.78; 182.6, 0.21 | | | |
+
+The SNDR misses the specification's 78 dB at every corner, and the row stays open. The noise of OTA1's NMOS folding sinks sets it: they carry 60 uA a side at a gm/ID of 14, so OTA1's in-band noise is three times the kT/C noise, where the plan allowed 60% of its power. Larger sinks cut the flicker but not the thermal part, so a fix needs a new split of OTA1's currents and a new drawing of the first integrator. The settling stretch row is missed at ss_hot by 12.4 ns. Every other row is met.
+
+The untrimmed offset spreads with a sigma of 2.9 to 3.2 mV over 20 samples at each corner (offset bench, extracted first integrator), and the trim range of 31 steps covers 5.1 sigma at tt and 4.2 sigma at ff_hot, where the steps are smallest.
+
+### Records outside CI
+
+`make spectra` ran the model bench at every corner with spectra of 2^20 cycles, and `make trim-samples` ran the trim procedure over 20 mismatch samples at each corner, both on commit a8512bc. The longer spectra count noise down to 22 Hz instead of 176 Hz, so they read lower.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| SNDR, 2^20 cycles (dB) | 78 | 72.8 | 73.6 | 72.0 | 72.0 |
+| Offset after trim, 20 samples (mV) | within 0.4 | -0.225 to 0.199 | -0.249 to 0.252, 14 samples | -0.276 to 0.273 | -0.209 to 0.202 |
+| Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.496 to 0.198 | -0.344 to 0.757, 14 samples | -0.756 to 0.433 | -0.706 to 0.375 |
+| Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.038 | -0.055 to 0.055, 14 samples | -0.040 to 0.054 | -0.038 to 0.029 |
+
+At ss_cold six of the 20 samples gave no trimmed figures, which counts as a failure of the record. In those samples the stability bench's operating point put both of OTA2's outputs at the supply, a false state that its DC paths admit at ss_cold and that its seeded node voltages avoid only without mismatch. OTA2's loop gain then read about -240 dB, the model's second integrator got a retention of -5.5e12, and its readings were 0 at both inputs, so the trim procedure stopped. CI's samples at tt are not affected. The bench does not yet check that operating point, which stands in `signoff/pending`.
+
+## Trimming a part
+
+You trim each part once, at 27 C, with the procedure of `fluxsd/trim.py`:
+
+1. Set both codes to zero (ofs = 100000, gain = 10000).
+2. Apply +0.25 and -0.25 of full scale (+125 and -125 mV differential) and read the decimated output, averaging the words after the first four.
+3. Take the gain error as the slope between the two readings minus one and the input-referred offset as their mean over that slope.
+4. Set the offset code to the nearest whole number of steps that cancels the offset, with the step of the sign that the correction needs, and the gain code likewise.
+5. Read both inputs again. Scale each step by how far its code really moved the reading, recompute that code once, and keep, for each code, whichever setting left the smaller residual.
+
+A correction beyond 31 offset steps or 15 gain steps is an error, and no code is ever wrapped. The steps come from the block simulations at the part's corner (about 0.49 mV and 0.1% a code at tt). `python3 -m fluxsd.trim --params FILE --workdir DIR` runs the procedure on the real-number model.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of this clocked circuit is an estimate, made at each corner by the model bench and carried into the model as white Gaussian noise from a fixed seed:
+
+- kT/C: 4kT/Cs1 a sample, for both sides and both phases, raised by the common-mode capacitors and the trim branches that switch onto the summing nodes (Cs1 is four measured 375 fF units at the corner).
+- OTA1: its input-referred noise from `.noise` in its active-phase connection (Ci1 in feedback, Cs1 on the references, the common-mode capacitors and the second integrator's sampling load), with the bench's DC-path resistors made noiseless. Its white floor (the median from 10 to 20 MHz) is counted over the closed loop's noise bandwidth, pi/2 times the loop's unity-gain frequency, and its flicker excess is integrated over the band that the SNDR counts. Both reach the input multiplied by the capacitance that phase 1 resets over Cs1 (1.30), because every such capacitor picks up the summing-node voltage in phase 2.
+
+The two parts are added as powers and given to the model as one white noise of the same in-band power.
+
+## Real-number model
+
+The model (`model/fluxsd_model.sv`, run in Verilator with the decimator, and in Icarus by the decimator's bench) takes one sample a clock:
+
+    s1[n]  = a1 (u[n] + offset + ofs_trim - v[n] vref / (1 + gain_error + gain_trim)) + a1 noise e[n]
+    x1[n]  = settle(pole1 x1[n-1] + s1[n])
+    x2[n]  = pole2 x2[n-1] + c x1[n] - d v[n] vref
+    v[n+1] = sign(x2[n] + comp_offset)
+
+settle() is OTA1's response within its active time, because its outputs start each active phase at vcmo: slewing at slew1 until slew1 tau1 remains, then exponential with tau1. ofs_trim and gain_trim are the code's magnitude times the step of its sign.
+
+| Parameter | Source at each corner and sample |
+|---|---|
+| a1, offset, gain_error | open-loop offset bench, trims at zero, without and with +0.25 of full scale |
+| ofs_step_pos, ofs_step_neg, gain_step_pos, gain_step_neg | open-loop offset bench at codes +31/+15 and -31/-15 |
+| pole1, pole2 | 1 - Cr/(A Ci) from the OTAs' DC gains in the stability bench, Cr being the capacitance that phase 1 resets |
+| c, d | second integrator's block bench (planned values in mismatch samples) |
+| tau1, slew1, active1 | fastest rise, settling tail and active time of the settle bench's largest step (ideal in mismatch samples) |
+| noise | the estimate above (none in mismatch samples) |
+| comp_offset | 0, not simulated |
+
+## Plots
+
+The plots are drawn by `scripts/plots.py` (`make plots`) from the runs of `make spectra`.
+
+![Output spectrum at the corner with the lowest SNDR, model](spectrum.png)
+
+![Largest step of the first integrator at every corner, extracted](settling.png)
+
+![Offset and gain error of the model at tt against each trim code](trim.png)
+
+![The drawn first integrator](integrator1_layout.png)
