@@ -21,6 +21,16 @@ def progress(text):
     print(f"blocks: {text}", file=sys.stderr, flush=True)
 
 
+def figure(name, value):
+    """Print one figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def node_voltages(text):
+    """Every 'v(node) = number' line of a simulator's output."""
+    return {found[1].lower(): float(found[2]) for found in re.finditer(rf"(?m)^\s*v\((\S+?)\)\s*=\s*({NUMBER})\s*$", text)}
+
+
 class Setting:
     """The sign-off run that a command bench serves, from its environment."""
 
@@ -34,7 +44,6 @@ class Setting:
         self.netlist = Path(environment["SIGNOFF_NETLIST"])
         self.folder = Path(environment["SIGNOFF_DIR"])
         self.corner = environment["SIGNOFF_CORNER"]
-        self.process = environment.get("SIGNOFF_PROCESS", "")
         self.seed = environment.get("SIGNOFF_SEED", "")
         try:
             self.vdd = float(environment["SIGNOFF_VDD"])

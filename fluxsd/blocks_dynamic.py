@@ -32,9 +32,30 @@ def run_deck(setting, name, deck, control=None):
     return blocks.figures(blocks.run(setting, name, text))
 
 
+# outputs of both OTAs at the stability bench's operating point, around vcmo
+OUTPUTS = ("x1p", "x1n", "s2_x2p", "s2_x2n")
+OUTPUT_RANGE = (0.3, 0.7)
+
+
+def check_outputs(setting, name):
+    """Refuse an operating point with an OTA's outputs away from vcmo.
+
+    The bench's DC paths also admit a state with both of OTA2's outputs at the supply,
+    whose loop gain is meaningless.
+    """
+    voltages = blocks.node_voltages((setting.folder / f"{name}.log").read_text())
+    for node in OUTPUTS:
+        if node not in voltages:
+            raise MeasureError(f"{name} printed no operating point for {node}")
+        if not OUTPUT_RANGE[0] <= voltages[node] <= OUTPUT_RANGE[1]:
+            raise MeasureError(f"{name}: {node} sits at {voltages[node]:.3f} V at the operating point, "
+                               f"a false state of the bench's DC paths")
+
+
 def loop_gains(setting):
     """DC gain and unity-gain frequency of each OTA loop, from the stability bench."""
     run_deck(setting, "stability", BENCHES / "stability.sp")
+    check_outputs(setting, "stability")
     options = post.parser().parse_args(["--dir", str(setting.folder), "stability"])
     return dict(post.stability(options))
 
@@ -64,6 +85,7 @@ def dc_gains(setting):
     for index in sweeps:
         lines[index] = "ac lin 2 1 2"
     run_deck(setting, "dc_gains", BENCHES / "stability.sp", lines)
+    check_outputs(setting, "dc_gains")
     first = first_row(setting.folder / "stability.txt")
     gains = {}
     for loop in ("ota1", "ota2"):

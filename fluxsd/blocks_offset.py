@@ -52,7 +52,11 @@ def drift_cases():
 
 
 def control(setting, cases):
-    """One session: each case set by alterparam, reset and run, its fit printed under its name."""
+    """One session of every case, each fit printed under its case's name.
+
+    A case that moves only trim pins alters their sources, which saves a parse. Any other
+    case after the first is set by alterparam and reset, with its temperature.
+    """
     _, lines = blocks.split_deck(DECK)
     save = next(line for line in lines if line.strip().startswith("save "))
     fit = blocks.between(lines, "tran ", "print offset_mv")
@@ -63,13 +67,11 @@ def control(setting, cases):
         temp = setting.temp if case.temp is None else case.temp
         body += [f"echo \"offset: case {case.name}\""]
 
-        # A case that moves only trim pins alters their sources, which saves a parse.
+        as_parsed = previous is None and not case.settings and case.vdd is None and case.temp is None
         moved = {name for name in values if previous and values[name] != previous[0][name]}
-        if previous is None and not case.settings and case.vdd is None and case.temp is None:
-            pass
-        elif previous and temp == previous[1] and moved <= set(CODE_SOURCES):
+        if previous and temp == previous[1] and moved <= set(CODE_SOURCES):
             body += [f"alter {CODE_SOURCES[name]} = {values['vdd'] * values[name]:g}" for name in sorted(moved)]
-        else:
+        elif not as_parsed:
             body += [f"alterparam {name}={value:g}" for name, value in values.items()]
             body += ["reset", f"option temp={temp:g}"]
         body += [save, tran, *fit]

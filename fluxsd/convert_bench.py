@@ -5,15 +5,13 @@ import sys
 from . import blocks, blocks_dynamic, blocks_offset, decode, model, post
 from .waves import MeasureError
 
+figure = blocks.figure
+
 DECK = blocks.ROOT / "benches" / "convert.sp"
 TARGET = 0.25
 CYCLES = 401
 SINC2_BITS = 256
 MINUTES = 45
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def progress(text):

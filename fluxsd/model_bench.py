@@ -6,6 +6,8 @@ import sys
 from . import blocks, blocks_dynamic, blocks_offset, model, sndr, trim
 from .waves import MeasureError
 
+figure = blocks.figure
+
 TONE_AMPLITUDE = 0.25
 TONE_HZ = 1e3
 SPECTRUM_CYCLES = int(float(os.environ.get("SIGNOFF_SPECTRUM_CYCLES", 2**17)))
@@ -14,10 +16,6 @@ LOWEST_COUNTED_HZ = (sndr.SPREAD + 1) * 2.56e6 / SPECTRUM_CYCLES
 # the plan's second-integrator coefficients, which its block bench gives within 0.1%
 PLANNED_C = 0.5
 PLANNED_D = 0.1
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def progress(text):

@@ -180,3 +180,20 @@ def test_setting_needs_the_signoff_environment(tmp_path):
     assert setting.sample and setting.vdd == 1.8
     with pytest.raises(MeasureError):
         blocks.Setting(environment | {"SIGNOFF_VDD": "high"})
+
+
+def test_operating_point_check_refuses_the_false_state(tmp_path):
+    print("blocks: operating point of the stability bench")
+    environment = {"SIGNOFF_HEADER": str(CASES / "netlist.spice"), "SIGNOFF_NETLIST": str(CASES / "netlist.spice"),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.62",
+                   "SIGNOFF_TEMP": "-40"}
+    setting = blocks.Setting(environment)
+    good = "v(x1p) = 5.06e-01\nv(x1n) = 5.04e-01\nv(s2_x2p) = 4.83e-01\nv(s2_x2n) = 4.79e-01\n"
+    (tmp_path / "gains.log").write_text(good)
+    blocks_dynamic.check_outputs(setting, "gains")
+    (tmp_path / "gains.log").write_text(good.replace("4.83e-01", "1.62e+00"))
+    with pytest.raises(MeasureError):
+        blocks_dynamic.check_outputs(setting, "gains")
+    (tmp_path / "gains.log").write_text("v(x1p) = 5.06e-01\n")
+    with pytest.raises(MeasureError):
+        blocks_dynamic.check_outputs(setting, "gains")

@@ -88,7 +88,7 @@ The untrimmed offset spreads with a sigma of 2.9 to 3.2 mV over 20 samples at ea
 | Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.496 to 0.198 | -0.344 to 0.757, 14 samples | -0.756 to 0.433 | -0.706 to 0.375 |
 | Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.038 | -0.055 to 0.055, 14 samples | -0.040 to 0.054 | -0.038 to 0.029 |
 
-At ss_cold six of the 20 samples gave no trimmed figures, which counts as a failure of the record. In those samples the stability bench's operating point put both of OTA2's outputs at the supply, a false state that its DC paths admit at ss_cold and that its seeded node voltages avoid only without mismatch. OTA2's loop gain then read about -240 dB, the model's second integrator got a retention of -5.5e12, and its readings were 0 at both inputs, so the trim procedure stopped. CI's samples at tt are not affected. The bench does not yet check that operating point, which stands in `signoff/pending`.
+At ss_cold six of the 20 samples gave no trimmed figures, which counts as a failure of the record. In those samples the stability bench's operating point put both of OTA2's outputs at the supply, a false state that its DC paths admit at ss_cold and that its seeded node voltages avoid only without mismatch. OTA2's loop gain then read about -240 dB, the model's second integrator got a retention of -5.5e12, and its readings were 0 at both inputs, so the trim procedure stopped. CI's samples at tt are not affected. The model bench now refuses that operating point by name, and the operating point itself is not mended yet, which stands in `signoff/pending`.
 
 ## Trimming a part
 

@@ -160,4 +160,4 @@ The model and conversion benches build their ngspice decks from the project's ow
 
 ## False operating point of OTA2 under mismatch
 
-The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths also admit a state with both of OTA2's outputs at the supply (the bench's own comment notes it at ss_cold). Its seeded node voltages avoid that state at every corner without mismatch, but in 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) the operating point landed there. OTA2's loop gain then read about -240 dB, the model bench gave the second integrator a retention of -5.5e12, the model read 0 at both trim inputs and the trim procedure stopped, so those samples gave no trimmed figures. CI's samples at tt all landed in the right state. The bench does not yet check the operating point before it takes the loop gains, which stands in `signoff/pending`.
+The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths also admit a state with both of OTA2's outputs at the supply (the bench's own comment notes it at ss_cold). Its seeded node voltages avoid that state at every corner without mismatch, but in 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) the operating point landed there. OTA2's loop gain then read about -240 dB, the model bench gave the second integrator a retention of -5.5e12, the model read 0 at both trim inputs and the trim procedure stopped, so those samples gave no trimmed figures. CI's samples at tt all landed in the right state. The model and conversion benches now check that both OTAs' outputs sit between 0.3 and 0.7 V at that operating point and stop with an error otherwise, so such a sample fails by name instead of giving a false trim (the check finds exactly those six samples in the runs of `make trim-samples` and none in CI's). The operating point itself is not mended yet, which stands in `signoff/pending`.
