@@ -4,7 +4,7 @@ CONFIG := signoff/fluxsd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := convert settle stability startup edges offset trim model decimator flow
+BENCHES := convert settle stability startup recovery edges offset trim model decimator flow
 BLOCK_BENCHES := decision int2_block
 GDS := build/gds/integrator1.gds
 

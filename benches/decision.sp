@@ -51,8 +51,8 @@ xl10a vcm d2n1 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xl5a vdd p1da vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
 xl6a 0 p1dba 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
 xl11a p1da 0 p1da p1da sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
-xl12a p1da 0 p1da p1da sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xl13a p1dba vcmo p1dba 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
+xl12a p1da 0 p1da p1da sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xl13a p1dba vcmo p1dba 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 xl1b vcm p1b vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl2b vcm p1db vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xl3b vcm p2b vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -66,8 +66,8 @@ xl10b vcm d2n2 vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58
 xl5b vdd p1db vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
 xl6b 0 p1dbb 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
 xl11b p1db 0 p1db p1db sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
-xl12b p1db 0 p1db p1db sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xl13b p1dbb vcmo p1dbb 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
+xl12b p1db 0 p1db p1db sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xl13b p1dbb vcmo p1dbb 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * second integrator seen by the quantizer inputs
 cx1p x2p1 0 1p

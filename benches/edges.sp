@@ -47,8 +47,8 @@ xl10 vcm d2n vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xl5 vdd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
 xl6 0 p1db 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
 xl11 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
-xl12 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xl13 p1db vcmo p1db 0 sky130_fd_pr__nfet_01v8 w=36 l=1 nf=6 ad=5.2 as=6.1 pd=43 ps=50
+xl12 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xl13 p1db vcmo p1db 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * wire estimates
 cw1 p1 0 100f

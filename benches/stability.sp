@@ -26,15 +26,20 @@ xbias vdd 0 ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2 bias
 * first integrator in phase 2, loop broken at OTA1's outputs
 xota1 vdd 0 s1p s1n o1p o1n s1c vcm one 0 vbp1 vbpc1 vbnc1 vbn1 ota1
 
-* OTA1's wiring inside the drawn first integrator, from its extraction
-cwf1 xota1.foldn 0 43f
-cwf2 xota1.foldp 0 43f
-cwt xota1.tail 0 68f
-cwv xota1.vddo 0 120f
-cwl1 xota1.topn 0 22f
-cwl2 xota1.topp 0 22f
-cwo1 o1p 0 95f
-cwo2 o1n 0 95f
+* OTA1's wiring inside the drawn first integrator, from its extraction; the folding nodes'
+* coupling to the tail is taken to ground, and Ci1's own wiring is left to Ci1
+cwf1 xota1.foldn 0 122f
+cwf2 xota1.foldp 0 122f
+cwt xota1.tail 0 237f
+cwv xota1.vddo 0 142f
+cwl1 xota1.topn 0 21f
+cwl2 xota1.topp 0 21f
+cwd1 xota1.degn 0 80f
+cwd2 xota1.degp 0 80f
+cwc xota1.cmtail 0 70f
+cwo1 o1p 0 138f
+cwo2 o1n 0 138f
+cwoo o1p o1n 64f
 vs1prbp x1p o1p dc 0 ac 0
 vs1prbn x1n o1n dc 0 ac 0
 is1prbp 0 o1p dc 0 ac 0
@@ -174,8 +179,28 @@ rs2avp s2_x2p s2_avg 2g
 rs2avn s2_x2n s2_avg 2g
 vs2avg s2_avg s2_vsense dc 0.25
 
-* Seed the operating point, because the DC paths below also admit a state with
-* both outputs at vdd and the input pair off (seen at ss_cold).
+* pull the outputs down whenever they run high
+* The paths above also admit a state with both outputs at vdd and the summing nodes following
+* them up until OTA2's input pair is off (past about 0.52 V at ss_cold, where 6 of 20 samples
+* landed there). A comparator closes two switches from the outputs to ground once the sense
+* node's DC level passes 0.4 V, so that state is no solution. In the true state the switches are
+* off and their leakage goes into the outputs, not the summing nodes. The 1e13 H chokes join
+* these devices at DC only and are over 60 Tohm away from 1 Hz up, so the loop gains are
+* unchanged. Keep them last, so that every earlier device keeps its mismatch draw.
+ls2hg s2_vsense s2_hg 1e13
+ls2hp s2_x2p s2_hp 1e13
+ls2hn s2_x2n s2_hn 1e13
+vs2href s2_hrefsrc 0 0.4
+rs2href s2_hrefsrc s2_href 50
+xs2htail s2_htail 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2hsense s2_hd s2_hg s2_htail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2hlevel s2_hu s2_href s2_htail vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xs2hdiode s2_hd s2_hd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2hmirror s2_hu s2_hd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2holdp s2_hp s2_hu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2holdn s2_hn s2_hu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* seed the operating point
 .nodeset v(s2_x2p)=0.5 v(s2_x2n)=0.5 v(s2_outp)=0.5 v(s2_outn)=0.5 v(s2_sump)=0.25 v(s2_sumn)=0.25 v(s2_vsense)=0.25 v(xs2ota.firstp)=0.7 v(xs2ota.firstn)=0.7 v(xs2ota.tail)=1.3 v(xs2ota.cmtail)=1.3 v(xs2ota.cmgate)=0.7
 
 .control

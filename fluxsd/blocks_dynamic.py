@@ -211,5 +211,7 @@ def noise_estimate(frequency, density, unit, trim, temperature, loop_unity_hz, a
     flicker = float(np.trapezoid(excess, frequency[band])) if band.sum() > 1 else 0.0
     total = ktc + sampled + OVERSAMPLING * flicker
     return {"noise": math.sqrt(total), "noise_ktc_uv": 1e6 * math.sqrt(ktc / OVERSAMPLING),
+            "noise_ota_white_uv": 1e6 * math.sqrt(sampled / OVERSAMPLING),
+            "noise_ota_flicker_uv": 1e6 * math.sqrt(flicker),
             "noise_ota_uv": 1e6 * math.sqrt((sampled + OVERSAMPLING * flicker) / OVERSAMPLING),
             "noise_inband_uv": 1e6 * math.sqrt(total / OVERSAMPLING), "cs1_pf": cs1 * 1e12, "a1": a1}

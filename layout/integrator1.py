@@ -10,7 +10,7 @@ LAYER = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
 }
 
 PORTS = ("vdd vss inp inn x1p x1n sump sumn vrefp vrefn vcm vcmo p1 p1d p2 en enb fbp fbn "
@@ -21,6 +21,9 @@ TRACK_PITCH = 700   # channel tracks on metal 3
 TRACK_WIDTH = 400
 MIM = 13550         # Cs1, Ci1 and common-mode unit
 MIM_SMALL = 6900    # cmfb unit
+MIM_LOAD = 18000    # OTA1's differential load
+RES_PITCH = 830     # high-resistance poly, 0.35 um wide
+RES_LENGTH = 10000
 MIM_GAP = 3000
 MIM_PITCH = MIM + MIM_GAP
 
@@ -118,18 +121,66 @@ def mos(block, x, kind, wf, l, regions, gates, well=None):
     return x + width + 1000
 
 
-def mim_small(block, x, top, bottom):
-    """cmfb unit whose bottom plate starts at x, with its plate wires leaving downwards."""
+def mim(block, x, top, bottom, size=MIM_SMALL):
+    """MIM whose bottom plate starts at x, with its plate wires leaving downwards."""
     x, y = x + 1140, 1000
-    block.rect("capm", x, y, x + MIM_SMALL, y + MIM_SMALL)
-    block.rect("m3", x - 1140, y - 140, x + MIM_SMALL + 140, y + MIM_SMALL + 140)
-    block.rect("m4", x + 300, y + 300, x + MIM_SMALL - 300, y + MIM_SMALL - 300)
-    block.cuts("via3", 200, x + 500, y + 500, x + MIM_SMALL - 500, y + MIM_SMALL - 500, 1000)
-    block.rect("m4", x - 1040, y, x - 240, y + MIM_SMALL)
-    block.cuts("via3", 200, x - 740, y, x - 540, y + MIM_SMALL, 1000)
-    block.down.append(Pin(top, x + MIM_SMALL // 2, y + 400, "m4", 1900))
+    block.rect("capm", x, y, x + size, y + size)
+    block.rect("m3", x - 1140, y - 140, x + size + 140, y + size + 140)
+    block.rect("m4", x + 300, y + 300, x + size - 300, y + size - 300)
+    block.cuts("via3", 200, x + 500, y + 500, x + size - 500, y + size - 500, 1000)
+    block.rect("m4", x - 1040, y, x - 240, y + size)
+    block.cuts("via3", 200, x - 740, y, x - 540, y + size, 1000)
+    block.down.append(Pin(top, x + size // 2, y + 400, "m4", 1900))
     block.down.append(Pin(bottom, x - 640, y + 200, "m4", 800))
-    return x + MIM_SMALL + 140
+    return x + size + 140
+
+
+def resistors(block, x, order, top):
+    """High-resistance poly bars side by side, as the kit's generator draws them.
+
+    Each bar's lower head leaves downwards on its own net from order, and the upper heads are
+    strapped to top. A bar named "dummy" has both heads on the substrate tap below.
+    """
+    # Start the bars 0.3 um up, so that their heads keep the resistor's spacing to the tap.
+    y = 300
+    x0 = x + 460
+    x1 = x0 + (len(order) - 1) * RES_PITCH + 350
+    block.rect("rpm", x0 - 460, y - 200, x1 + 460, y + RES_LENGTH + 4360)
+    block.rect("psdm", x0 - 110, y - 110, x1 + 110, y + RES_LENGTH + 4270)
+    active = []
+    for i, net in enumerate(order):
+        xc = x0 + 175 + i * RES_PITCH
+        block.rect("poly", xc - 175, y, xc + 175, y + RES_LENGTH + 4160)
+        block.rect("polyres", xc - 175, y + 2080, xc + 175, y + RES_LENGTH + 2080)
+        block.rect("npc", xc - 270, y - 95, xc + 270, y + RES_LENGTH + 4255)
+        for head in (y, y + RES_LENGTH + 2000):
+            block.rect("licon", xc - 95, head + 80, xc + 95, head + 2080)
+            block.rect("li", xc - 175, head, xc + 175, head + 2160)
+            block.cuts("mcon", 170, xc - 85, head + 80, xc + 85, head + 2080, 360)
+            block.rect("m1", xc - 125, head + 25, xc + 125, head + 2130)
+        if net == "dummy":
+            block.rect("m1", xc - 125, y + 25, xc + 125, y + RES_LENGTH + 4130)
+            block.rect("li", xc - 175, -830, xc + 175, y)
+        else:
+            block.down.append(Pin(net, xc, y + 2130, "m1", 230))
+            active.append(xc)
+
+    # strap the upper heads
+    head = y + RES_LENGTH + 2000
+    block.rect("m1", active[0] - 125, head + 1500, active[-1] + 125, head + 2130)
+    for xc in active[::len(active) // 3]:
+        block.up.append(Pin(top, xc, head + 1520, "m1", 230))
+
+    # tap the substrate under the bars
+    tx0, tx1 = x, x1 + 1460
+    block.rect("tap", tx0, -930, tx1, -400)
+    block.rect("psdm", tx0 - 125, -1055, tx1 + 125, -275)
+    block.cuts("licon", 170, tx0 + 120, -750, tx1 - 120, -580, 340)
+    block.rect("li", tx0 + 40, -830, tx1 - 40, -500)
+    xt = x1 + 1110
+    block.rect("mcon", xt - 85, -750, xt + 85, -580)
+    block.down.append(Pin("vss", xt, -520, "m1", 230))
+    return tx1
 
 
 def place_row(block, items):
@@ -139,7 +190,9 @@ def place_row(block, items):
         if last:
             x += 2400 if item.get("well") != last.get("well") else 2000 if "mim" in last else 1200
         if "mim" in item:
-            x = mim_small(block, x, *item["mim"])
+            x = mim(block, x, *item["mim"])
+        elif "resistors" in item:
+            x = resistors(block, x, *item["resistors"])
         else:
             x = mos(block, x + 200, item["kind"], item["wf"], item["l"], item["regions"], item["gates"],
                     item.get("well"))
@@ -147,15 +200,16 @@ def place_row(block, items):
     return block
 
 
-def chain(units, outer, gate, dummy_gate):
-    """Unit fingers sharing sources, with a shorted dummy at each end."""
-    regions, gates = [outer, outer], [dummy_gate]
-    for drain in units:
-        regions += [drain, outer]
-        gates += [gate, gate]
-    regions.append(outer)
-    gates.append(dummy_gate)
-    return regions, gates
+def sink_island(drain, source, units):
+    """Degenerated sink fingers between shared sources, with a shorted dummy at each source end."""
+    regions, gates = [source, source], [source]
+    for i in range(units):
+        regions.append(drain if i % 2 == 0 else source)
+        gates.append("vbn1")
+    if regions[-1] == source:
+        regions.append(source)
+        gates.append(source)
+    return dict(kind="n", wf=8000, l=2000, regions=regions, gates=gates)
 
 
 # Floorplan
@@ -256,7 +310,10 @@ def capacitor_array():
 
 
 def nmos_row():
-    sinks = chain(["foldn", "foldp", "foldp", "foldn"] * 3, "nfoot", "vbn1", "nfoot")
+    # Sinks in the order A B | B A around their resistors. With 15 units a side the islands
+    # hold 8 and 7, and the odd ones end in a drain, which gets no dummy to keep its
+    # folding node light. The resistors repeat A B B A, with a dummy at each end.
+    resistors = ["dummy"] + ["degn", "degp", "degp", "degn"] * 7 + ["degn", "degp", "dummy"]
     switch = dict(kind="n", l=150)
     return place_row(Block(), [
         dict(mim=("vsense", "x1p")), dict(mim=("vsense", "x1n")),
@@ -267,19 +324,23 @@ def nmos_row():
         dict(switch, wf=4000, regions=["inp", "lp", "vrefp", "ln", "inn"], gates=["p1d", "fbp", "fbn", "p1d"]),
         dict(switch, wf=4000, regions=["lp", "vrefn", "ln"], gates=["fbn", "fbp"]),
         dict(kind="n", wf=10000, l=500, regions=["foldn", "x1n", "foldn", "x1n"], gates=["vbnc1"] * 3),
-        dict(kind="n", wf=5000, l=1000, regions=sinks[0], gates=sinks[1]),
+        sink_island("foldn", "degn", 8),
+        sink_island("foldp", "degp", 8),
+        dict(resistors=(resistors, "nfoot")),
+        sink_island("foldp", "degp", 7),
+        sink_island("foldn", "degn", 7),
         dict(kind="n", wf=10000, l=500, regions=["x1p", "foldp", "x1p", "foldp"], gates=["vbnc1"] * 3),
         dict(kind="n", wf=10000, l=150, regions=["vss", "nfoot", "vss", "nfoot", "vss"], gates=["en"] * 4),
-        dict(kind="n", wf=6000, l=1000, regions=["en"] * 7, gates=["vbn1"] * 6),
+        dict(kind="n", wf=10000, l=2000, regions=["en"] * 9, gates=["vbn1"] * 8),
         dict(switch, wf=4000, regions=["sumn", "rp", "rn", "sump"], gates=["p2", "p1", "p2"]),
         dict(switch, wf=1000, regions=["sumn", "cmp", "vcm", "cmn", "sump"], gates=["p2", "p1", "p1", "p2"]),
     ])
 
 
 def input_row():
-    # AA BB BB AA AA BB BB AA, each pair of fingers sharing its drain
+    # AA BB BB AA repeated, each pair of fingers sharing its drain
     regions, gates = ["tail", "tail"], ["tail"]
-    for side in "nppnnppn":
+    for side in "nppn" * 9:
         drain, gate = ("foldn", "sump") if side == "n" else ("foldp", "sumn")
         regions += [drain, "tail"]
         gates += [gate, gate]
@@ -287,27 +348,33 @@ def input_row():
     gates.append("tail")
     return place_row(Block(), [
         dict(kind="p", wf=5000, l=1000, regions=["enb"] * 7, gates=["vbp1"] * 6, well="enb"),
-        dict(kind="p", wf=10000, l=500, regions=["enb", "enb"], gates=["vsense"], well="enb"),
+        dict(kind="p", wf=8000, l=500, regions=["enb"] * 4, gates=["vsense"] * 3, well="enb"),
         dict(kind="p", wf=10000, l=500, regions=regions, gates=gates, well="tail"),
-        dict(kind="p", wf=10000, l=500, regions=["foldn", "cmtail", "foldp"], gates=["vsense"] * 2, well="cmtail"),
-        dict(kind="p", wf=14000, l=500, regions=["vss", "cmtail", "vss"], gates=["vcm"] * 2, well="cmtail"),
+        dict(kind="p", wf=8000, l=500, regions=["foldn", "cmtail", "foldp", "cmtail", "foldn", "cmtail", "foldp"],
+             gates=["vsense"] * 6, well="cmtail"),
+        dict(kind="p", wf=6000, l=500, regions=["vss", "cmtail"] * 3 + ["vss"], gates=["vcm"] * 6, well="cmtail"),
     ])
 
 
 def load_row():
-    # Drains of the 5 uA units. The end ones take a single finger, so the dummies beyond them
-    # sit on topn and topp with their gates tied there too (fully shorted, and off). The
-    # centroids of topn and topp are 0.2 finger apart and cmtail is centred, which leaves
-    # tail 0.4 finger off centre.
-    drains = ["topn", "topp", "cmtail", "tail", "topn", "cmtail", "tail", "tail", "tail",
-              "topp", "cmtail", "cmtail", "tail", "topn", "topp"]
+    # Drains of the 5 uA units, the right half the mirror image of the left with topn and topp
+    # swapped. The end ones take a single finger, so the dummies beyond them sit on topn and
+    # topp with their gates tied there too (fully shorted, and off). The centroids of topn and
+    # topp are 0.2 finger apart and tail is centred.
+    drains = ["topn", "tail", "topp", "tail", "tail", "topn", "tail", "tail", "topp", "tail", "tail",
+              "topn", "tail", "topp"]
     regions, gates = [drains[0], drains[0]], [drains[0]]
     for drain in drains[1:]:
         regions += ["vddo", drain]
         gates += ["vbp1", "vbp1"]
     regions.append(drains[-1])
     gates.append(drains[-1])
+
+    # The common-mode tail takes its own strip, with a shorted dummy at each end.
+    cmtail = ["cmtail", "cmtail"] + ["vddo", "cmtail"] * 3 + ["cmtail"]
     return place_row(Block(), [
+        dict(mim=("x1p", "x1n", MIM_LOAD)),
+        dict(kind="p", wf=5000, l=1000, regions=cmtail, gates=["cmtail"] + ["vbp1"] * 6 + ["cmtail"], well="vddo"),
         dict(kind="p", wf=8335, l=500, regions=["topn", "x1n", "topn", "x1n"], gates=["vbpc1"] * 3, well="vddo"),
         dict(kind="p", wf=5000, l=1000, regions=regions, gates=gates, well="vddo"),
         dict(kind="p", wf=8335, l=500, regions=["x1p", "topp", "x1p", "topp"], gates=["vbpc1"] * 3, well="vddo"),
@@ -324,10 +391,14 @@ def load_row():
 # lines and vss part the clock tracks from the folding nodes.
 TRACK_ORDER = {
     0: ["x1n", "sump", "cmn", "rn", "ln", "vss", "lp", "rp", "cmp", "sumn", "x1p"],
-    1: ["p1", "p2", "p1d", "fbp", "fbn", "en", "nfoot", "vbnc1", "vbn1", "vss", "foldn", "foldp", "tail",
-        "cmtail", "enb"],
+    1: ["p1", "p2", "p1d", "fbp", "fbn", "en", "nfoot", "degn", "degp", "vbnc1", "vbn1", "vss", "foldn", "foldp",
+        "tail", "cmtail", "enb"],
     2: ["sump", "sumn", "vsense", "vcm"],
 }
+
+# Rows are centred on the array, less these offsets. The NMOS row's x1n sense plate wire
+# runs down to the lowest track, so it must fall between two of the array's plate wires.
+NUDGE = {1: -2500}
 
 # The array-long buses get wider gaps, which roughly halves their coupling.
 WIDE = {"sump", "sumn", "x1p", "x1n"}
@@ -421,7 +492,7 @@ def main():
         above = []
         if upper:
             box = upper.bbox()
-            placed.append((centre - (box[0] + box[2]) // 10 * 5, y + 50 - box[1]))
+            placed.append((centre - (box[0] + box[2]) // 10 * 5 + NUDGE.get(k + 1, 0), y + 50 - box[1]))
             above = shifted(upper.down, *placed[-1])
         channels.append((tracks, below, above))
 

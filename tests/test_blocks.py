@@ -158,6 +158,26 @@ def test_noise_estimate_counts_flicker_in_band_only():
     assert noisy["noise"] ** 2 - quiet["noise"] ** 2 == pytest.approx(expected, rel=0.02)
 
 
+def test_noise_estimate_splits_white_from_flicker():
+    print("blocks: white and flicker parts of OTA1's noise")
+    frequency = np.logspace(0, 9, 181)
+    white = np.full_like(frequency, 20e-9)
+    flicker = np.sqrt((20e-9) ** 2 * (1 + np.where(frequency < 1e5, 1e5 / frequency, 0)))
+    result = blocks_dynamic.noise_estimate(frequency, flicker, 375e-15, 3.1e-15, 27.0, 20e6, 0.2, 176.0)
+    reset = 1 + (375e-15 + 23 * 3.1e-15) / 1.5e-12
+    white_uv = 1e6 * math.sqrt((20e-9 * reset) ** 2 * math.pi / 2 * 20e6 / 128)
+    flicker_uv = 1e6 * math.sqrt((20e-9 * reset) ** 2 * 1e5 * math.log(1e4 / 176.0))
+    assert result["noise_ota_white_uv"] == pytest.approx(white_uv, rel=1e-3)
+    assert result["noise_ota_flicker_uv"] == pytest.approx(flicker_uv, rel=0.02)
+    parts = result["noise_ota_white_uv"] ** 2 + result["noise_ota_flicker_uv"] ** 2
+    assert result["noise_ota_uv"] ** 2 == pytest.approx(parts, rel=1e-9)
+
+    # a flat spectrum has no flicker, and the white part follows the loop's bandwidth
+    flat = blocks_dynamic.noise_estimate(frequency, white, 375e-15, 3.1e-15, 27.0, 10e6, 0.2, 176.0)
+    assert flat["noise_ota_flicker_uv"] == 0.0
+    assert flat["noise_ota_white_uv"] == pytest.approx(white_uv / math.sqrt(2), rel=1e-3)
+
+
 def test_noise_estimate_refuses_a_bad_spectrum():
     frequency = np.logspace(0, 9, 181)
     density = np.full_like(frequency, 20e-9)

@@ -84,7 +84,7 @@ OTA2 and the bias block had each parallel group of equal units written as separa
 
 ## Drawing the first integrator
 
-The first integrator is drawn by `layout/integrator1.py` (264.70 by 190.97 um, 50,548 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
+The first integrator is drawn by `layout/integrator1.py`. The first drawing was 264.70 by 190.97 um (50,548 um2); the drawing around the quieter OTA1 is 264.70 by 204.06 um (54,014 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
 - The load row's end dummies had their source and drain shorted but their gates on vddo, so LVS kept them as devices (16 against 14 PMOS). Each dummy gate is now tied to its own diffusion.
 - Neighbouring 0.15 um fingers had poly pads of one net 0.17 um apart (poly.2). They are one poly bar now.
 - The via3 grid of the small MIM units sat 50 nm from the metal 4 edge (m4.3, met4.3). It is inset by 0.5 um.
@@ -95,7 +95,9 @@ The first integrator is drawn by `layout/integrator1.py` (264.70 by 190.97 um, 5
 - That array turned input common mode into offset. Cs1's N-side columns sat beside the common-mode units' vcm lanes and the P side's did not, so rn had 16.3 fF to vcm against 0.8 fF for rp, and the untrimmed offset on the extracted block at tt went from -1.08 mV at an input common mode of 0.1 V to +1.04 mV at 0.4 V (0.01 mV on the schematic). The array is now 4 rows of 14, its right half the mirror of the left with P and N swapped and drawn mirrored, with channel tracks in an order that reads the same from both ends (x1n sump cmn rn ln vss lp rp cmp sumn x1p). A full mirror needs an even column count, because a centre column maps onto itself. Every P plate now sees the nets of its N twin within 0.48 fF, and the offset is -0.021, +0.024 and -0.016 mV at input common modes of 0.1, 0.25 and 0.4 V (offset bench, extracted, tt). The mirror costs 6.7% more area and raises the coupling between the outputs from 19 to 31 fF.
 - OTA1's PMOS load fingers had their P and N centroids 2.84 um apart in their row. The new drain order puts them 0.2 finger apart, and the tail 0.4 finger off centre.
 
-Extraction adds 10 to 14 ns to the settling of the largest step. Zeroing one group of extracted capacitors at a time at tt gave about 6 ns for Ci1's bottom plates to the substrate (about 130 fF an output, fixed by the MIM orientation), about 3 ns for the MIM fringe that Magic adds (5% on Ci1 and on Cs1, so their ratio holds to 0.5%), and about 2.6 ns for the summing-node wiring (about 100 fF a node). The clock lines couple at most 0.2 fF onto a summing node. The layout also carries 46 shorted dummy transistors, which LVS drops and the extracted netlist keeps.
+The second drawing met two faults of its own. The sinks' new source nets (degn and degp) were not in the channel's track order, so they took tracks above foldp and a dummy's gate wire crossed a foldp wire; they are now listed below the folding nodes. The NMOS row nearly doubled in width, which moved the common-mode sense capacitor's x1n plate wire onto the array's plate wires, so that row is now offset by 2.5 um from the array's centre. With 15 sink units a side the sinks cannot be common-centroid: they sit in islands of 8, 8, 7 and 7 around their resistors, with the two sides' centroids 3.8 um apart, and the 30 resistors repeat A B B A with their centroids 0.06 um apart.
+
+Extraction adds 10 to 14 ns to the settling of the largest step. Zeroing one group of extracted capacitors at a time at tt gave about 6 ns for Ci1's bottom plates to the substrate (about 130 fF an output, fixed by the MIM orientation), about 3 ns for the MIM fringe that Magic adds (5% on Ci1 and on Cs1, so their ratio holds to 0.5%), and about 2.6 ns for the summing-node wiring (about 100 fF a node). The clock lines couple at most 0.2 fF onto a summing node. The first drawing carried 46 shorted dummy transistors; the second carries 12 and two dummy resistors on vss, which LVS drops and the extracted netlist keeps.
 
 ## Corner crossings
 
@@ -146,9 +148,48 @@ The plan's procedure reads the part at +-0.25 of full scale, sets both codes fro
 
 ## Noise of OTA1
 
-The model bench's `.noise` run of OTA1 in its active-phase connection gives an input-referred noise of 360 nV/rtHz at 1 kHz and 138 nV/rtHz at 10 kHz, falling to about 22 nV/rtHz at 10 to 20 MHz (tt, schematic OTA1 with the extracted wiring loads). The contributions at 1 kHz show the cause: the 24 NMOS folding sinks (5 by 1 um units) give 88% of the output noise power, the input pair 5% and the common-mode pair 3%. The noise reaches the modulator's input multiplied by the capacitance that phase 1 resets over Cs1 (1.30, design review row 30), so in the 176 Hz to 10 kHz band that the SNDR counts OTA1 gives 33.8 uVrms against 10.6 uVrms of kT/C, where the plan's budget for OTA1 is 60% of the kT/C power. The model then gives 73.7 dB of SNDR at tt, short of the specification's 78 dB (model bench at tt on the working copy of commit d25b97c). This is the first of the recorded attempts on the SNDR row, the design as drawn.
+The model bench's `.noise` run of OTA1 in its active-phase connection gave an input-referred noise of 360 nV/rtHz at 1 kHz and 138 nV/rtHz at 10 kHz, falling to about 22 nV/rtHz at 10 to 20 MHz (tt, schematic OTA1 with the extracted wiring loads). The noise reaches the modulator's input multiplied by the capacitance that phase 1 resets over Cs1 (1.30, design review row 30), so in the 176 Hz to 10 kHz band that the SNDR counts the first drawing of OTA1 gave 33.8 uVrms against 10.6 uVrms of kT/C, and the model 73.7 dB of SNDR at tt (attempt 1, model bench at tt on the working copy of commit d25b97c). Attempts 2 and 3, on copies of the schematic, took the sinks to 20 by 4 um units and then also doubled the input pair. OTA1's in-band noise fell to 19.0 and 17.9 uVrms, which still limited the SNR to 78.2 and 78.6 dB before the quantization noise, and only the noise figures of those copies stand, because their drawn integrator kept the old sinks.
 
-Two more attempts were run on copies of the schematic with the model bench at tt, whose noise run uses the schematic OTA1 and the bias block. With the sinks and their bias reference at 20 by 4 um (attempt 2), OTA1's in-band noise fell to 19.0 uVrms and the whole to 21.8 uVrms, and OTA1's phase margin at ss_hot went from 90.7 to 78.9 deg. With the input pair also doubled to 160 um (attempt 3), OTA1 gave 17.9 uVrms and the whole 20.8 uVrms, with a margin of 77.8 deg. Those totals limit the SNR to 78.2 and 78.6 dB before the quantization noise, so neither reaches 78 dB of SNDR with margin. In both copies the drawn first integrator kept its 5 by 1 um sinks under the new bias reference, so their offset, settling and gain figures, and with them the model's SNDR there (75.0 and 75.1 dB), are not the design's, and only the noise figures stand. What is left is the sinks' thermal noise. They carry 60 uA a side at a gm/ID of 14 (840 uS against the input devices' 400 uS), and the lowest output of 0.377 V leaves them no room for a lower gm/ID, so meeting 78 dB at every corner needs a new split of OTA1's currents (less folded current, or more in the input pair within the 350 uW) and a new drawing of the first integrator.
+### Where the noise came from
+
+The per-device noise summary of the `.noise` run (`noise ... 1`, every device's output noise at each frequency, referred to the input through the bench's own gain and multiplied by 1.30) splits OTA1's in-band noise into a white part, the 10 to 20 MHz floor over the loop's noise bandwidth (pi/2 times its unity-gain frequency), and a flicker part, the excess over that floor inside the band. The table gives the first drawing (scratch runs on copies of the schematic at commit 0614077).
+
+| Device group | White, tt (uVrms) | Flicker, tt (uVrms) | White, ff_hot | Flicker, ff_hot |
+|---|---|---|---|---|
+| NMOS folding sinks | 12.1 | 28.9 | 14.7 | 30.8 |
+| Input pair | 5.0 | 6.6 | 6.0 | 7.3 |
+| PMOS loads | 4.6 | 5.1 | 6.0 | 6.4 |
+| Common-mode pair | 2.9 | 5.0 | 3.6 | 5.9 |
+| NMOS cascodes | 1.0 | 3.3 | 1.8 | 5.2 |
+| Whole OTA1 and bias block | 14.2 | 30.7 | 17.5 | 33.3 |
+
+The sinks' white noise per unit of transconductance was 2.3 times the input pair's, because they ran at 0.13 V of drain-source voltage, close to the edge of saturation. At a fixed load and feedback factor the input pair's own sampled white noise does not depend on its gm, so the white floor falls only by taking the sinks' and loads' share down against the pair's, and by a larger load.
+
+### Candidates compared by `.noise`
+
+Each candidate was written as a copy of `ota1.spice` and `bias.spice` and run through the noise and stability benches at tt and ff_hot (scratch runs on the working copy of commit 0614077, schematic). The noise figures below are the model's own estimate from each run's input-referred spectrum.
+
+| Candidate | Change from the first drawing | OTA1 in band, tt (uVrms) | ff_hot | Outcome |
+|---|---|---|---|---|
+| c2 | tail 100 uA, pair 240 um, sinks 14 units of 8 by 4 um a side, loads 15 uA | 11.7 | | sinks at 0.15 V in triode, output common mode off by 17 mV |
+| f4 | sinks of 9 by 6 um at a higher folding-node voltage, sink reference cascoded at the cascodes' density, 1.2 pF between the outputs | 8.4 | 9.5 (ss_hot) | tail (107 uA) above the sinks (71 uA) |
+| g4 | sinks of 6 by 2 um over 12 kohm of poly each | 8.0 | 9.6 | tail above the sinks, see below |
+| k1 | tail 75 uA, loads 31 uA, sinks 15 units | 11.6 | 14.6 | cascodes' current put the sinks in triode |
+| m5 | tail 80 uA, loads 25 uA, 15 degenerated sinks of 8 by 2 um a side, 0.65 pF between the outputs | 10.1 | 12.6 | cascode margin missed under mismatch, see below |
+| m12 | m5 with a stronger common-mode pair (6 units, 24/0.5 and 18/0.5 um) and the folding nodes 13 mV lower | 10.3 | 13.0 | taken |
+| m13 | m12 with 1.15 pF between the outputs | 9.8 | 12.4 | largest step at ss_hot in 123.2 ns on the schematic, too close to 150 ns once extracted |
+
+### Cascodes cut off while slewing (g4)
+
+The quietest candidate (g4, tail 107 uA against 71 uA a sink) settled the largest step at ss_hot in 133.1 ns on the schematic against 118.5 ns for the first drawing. The DAC kick puts about 0.3 V across the summing nodes, the input pair then hands one folding node the whole tail, and with the tail above the sink current that node charged to 1.1 V and cut its cascode off for about 90 ns, while the other output rose on 10 uA of load current alone. The fix keeps every sink above half the tail plus its load (m5: 76 uA against 86 uA of tail and 26 uA of load), which costs about 2 uVrms of OTA1's noise at tt against g4.
+
+### Cascode margin under mismatch (m5)
+
+With m5 the cascode-swing row failed at ss_hot on the schematic, by as much as 42.7 mV in 12 of 20 samples. The new common-mode pair (5 units at L = 1 um, about 75 uS) was too weak for the spread of the folding currents, so OTA1's output common mode in the offset bench scattered from 0.40 to 0.47 V across samples, and the folding nodes sat at 0.22 V. A pair of 6 units at L = 0.5 um (about 110 uS) with its sense side wider, which centres the output common mode near 0.51 V, and a cascode bias that puts the folding nodes at 0.21 V at ss_hot bring the least margin to 22.5 mV over the 20 samples (schematic, scratch copy of the working tree at commit 0614077). The lower folding nodes cost 0.4 uVrms of OTA1's noise at ff_hot.
+
+### The design taken (attempt 4)
+
+Each NMOS sink unit is an 8 by 2 um device over 12 kohm of high-resistance poly (about 60 mV at 5 uA). The resistor divides the device's channel and flicker noise by about 3.5 and adds less than it takes away, and the unit's gate is a fifth of a 20 by 4 um unit's, so the switched gate charge stays small. The bias reference uses four of the same units, and its cascode runs at the density of OTA1's cascodes, so its drain sits at the folding nodes' voltage and the sinks copy it even where their device leaves saturation (ss_hot and ff_hot). The tail is 16 units (80 uA), the input pair 360/0.5 um (about 740 uS at tt), the loads 5 units a side, the common-mode pair 6 units, and a 0.65 pF MIM capacitor between the outputs holds the loop's unity-gain frequency near the first drawing's (17.5 MHz at tt, 13.8 MHz at ss_hot). Its noise on the schematic is 10.3 uVrms at tt (white 7.0, flicker 7.6) and 13.0 uVrms at ff_hot (white 8.8, flicker 9.6), against kT/C's 10.6 and 12.2 uVrms. With m5 the model gave 79.5 dB at tt and 78.4 dB at ff_hot (model bench on the schematic, working copy of commit 0614077), and the same model parameters give 85.3 dB with the noise off and 80.2 dB with a second noise seed, so one 2^16-point spectrum moves by about 0.7 dB with its seed. The extracted figures are in the datasheet.
 
 ## Planted fault of the gain trim
 
@@ -160,4 +201,6 @@ The model and conversion benches build their ngspice decks from the project's ow
 
 ## False operating point of OTA2 under mismatch
 
-The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths also admit a state with both of OTA2's outputs at the supply (the bench's own comment notes it at ss_cold). Its seeded node voltages avoid that state at every corner without mismatch, but in 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) the operating point landed there. OTA2's loop gain then read about -240 dB, the model bench gave the second integrator a retention of -5.5e12, the model read 0 at both trim inputs and the trim procedure stopped, so those samples gave no trimmed figures. CI's samples at tt all landed in the right state. The model and conversion benches now check that both OTAs' outputs sit between 0.3 and 0.7 V at that operating point and stop with an error otherwise, so such a sample fails by name instead of giving a false trim (the check finds exactly those six samples in the runs of `make trim-samples` and none in CI's). The operating point itself is not mended yet, which stands in `signoff/pending`.
+The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths hold each of OTA2's summing nodes at its output less 0.25 V. High outputs therefore carried the summing nodes past about 0.52 V, where OTA2's input pair is off, which left a second DC solution with both outputs at the supply. In 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) gmin stepping landed there, OTA2's loop gain read about -240 dB and the trim procedure stopped. The model and conversion benches check that both OTAs' outputs sit between 0.3 and 0.7 V at that operating point and stop with an error otherwise, so such a sample fails by name. A `.nodeset` cannot help, because every run falls back to gmin stepping, and a passive DC path to vcm on the summing nodes moved OTA2's DC gain by about 0.5 dB at ss_hot and ff_hot. The bench now has a small comparator of kit devices that pulls OTA2's outputs to ground once the sense node's DC level passes 0.4 V, joined through 1e13 H chokes so that it acts at DC only. Every stability figure at the four corners is unchanged, and 40 of 40 samples at ss_cold (two seeds) land in the true state (scratch runs on the working copy of commit 0614077).
+
+The circuit itself leaves that state. The recovery bench starts the second integrator with its summing nodes at 1.5 V and its outputs at 1.6 V, the first integrator's outputs held at vcmo, and counts the cycles until both common modes are within 25 mV of vcmo and vcm at the end of phase 1: 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and at most 13 over 20 mismatch samples at ss_cold. OTA2's settled output common mode spreads from 0.476 to 0.526 V over those samples, so one sample (7) is counted only because it passes 24.8 mV on its way to 25.8 mV. A sample with a little more common-mode offset would never count as recovered although it has recovered, so the 25 mV window on OTA2's output common mode has almost no margin under mismatch.
