@@ -34,7 +34,7 @@ xrdeg_4 ndeg nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10
 * NMOS cascode line
 xpd vbnc1 vbp1 vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
 xheadd vddd vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xne vbnc1 vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.2 V over the cascode's VGS: the folding nodes sit at 0.16 V (tt) to 0.21 V (ss_hot), which leaves the cascodes room under the lowest output
+xne vbnc1 vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about 0.2 V over the cascode's VGS; L=2 so that it tracks the cascode from ss to ff, and the folding nodes sit at 0.17 V (tt) to 0.20 V (ss_hot), which leaves the cascodes room under the lowest output
 
 * OTA2 lines
 xpf vbn2 vbp1 vddf vddf sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 9 at 1 uA/um, L=1, pfet tt
