@@ -11,8 +11,9 @@ fluxsd first integrator settling
 * the first active phase is the loop's largest step at this input (about 0.22 V
 * differential). Cs1's shorted right plates, the common-mode sense nodes and the
 * comparator gates start where phase 1 leaves them, because an operating point leaves
-* switched capacitors at any charge.
-.param x1_start=0.05 x2_start=-0.1
+* switched capacitors at any charge. At x2 = -0.1 V the first decision at ff_hot went the
+* other way and the phase took a 26 mV step, so x2 starts at -0.2 V.
+.param x1_start=0.05 x2_start=-0.2
 .ic v(xdut.sump)={0.25+x1_start/2} v(xdut.sumn)={0.25-x1_start/2} v(xdut.xint1.rp)=0.25 v(xdut.xint1.rn)=0.25
 .ic v(xdut.x2p)={0.5+x2_start/2} v(xdut.x2n)={0.5-x2_start/2} v(xdut.xint2.sump)=0.25 v(xdut.xint2.sumn)=0.25
 .ic v(xdut.xint1.vsense)=0.25 v(xdut.xint2.vsense)=0.25

@@ -208,6 +208,7 @@ xs2holdn s2_hn s2_hu 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 echo "stability: operating point"
 op
 print v(x1p) v(x1n) v(s1p) v(s1n) v(s2_x2p) v(s2_x2n)
+set opplot = $curplot
 
 echo "stability: OTA2 injections"
 
@@ -304,9 +305,12 @@ let re_ota2 = real({$s2plot4}.s2td)
 let im_ota2 = imag({$s2plot4}.s2td)
 let re_cmfb2 = real({$s2plot4}.s2tc)
 let im_cmfb2 = imag({$s2plot4}.s2tc)
+* current that the pull-down comparator takes from OTA2's outputs at the operating point,
+* which must be nil in the true state
+let s2_hold = re_ota1 * 0 + abs({$opplot}.ls2hp#branch) + abs({$opplot}.ls2hn#branch)
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt re_ota1 im_ota1 re_ota2 im_ota2 re_cmfb1 im_cmfb1 re_cmfb2 im_cmfb2
+wrdata stability.txt re_ota1 im_ota1 re_ota2 im_ota2 re_cmfb1 im_cmfb1 re_cmfb2 im_cmfb2 s2_hold
 rusage time
 .endc
 .end

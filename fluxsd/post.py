@@ -63,8 +63,19 @@ def settling(options):
             ("lowest_output_v", lowest), ("highest_output_v", highest)]
 
 
+HOLD_LIMIT = 1e-9
+
+
+def check_hold(current):
+    """Refuse an operating point that the bench's pull-down comparator holds."""
+    if not math.isfinite(current) or current > HOLD_LIMIT:
+        raise MeasureError(f"the bench's pull-down takes {current * 1e9:.3g} nA from OTA2's outputs at the "
+                           f"operating point, so OTA2's output common mode is held, not its own")
+
+
 def stability(options):
     data = load(options, "stability.txt", "frequency")
+    check_hold(float(data.column("s2_hold")[0]))
     results, failures = [], []
     for loop in LOOPS:
         try:

@@ -44,10 +44,10 @@ xng vbp2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 p
 xpg vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2 fingers of 5 um
 
 * OTA1 line decoupling, about 10 pF of MOS capacitance on each line at its own gate voltage
-* and 36 pF on the sink line
+* and 54 pF on the sink line
 xdp vdd vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290 $ 10 um fingers, 0.72 to 0.82 of the full gate capacitance at the line's VGS
 xdpc vdd vbpc1 vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290
-xdn vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=1000 l=6 nf=100 ad=145.0 as=147.9 pd=1029.0 ps=1049.58 $ 36 pF, ten times the gate capacitance of the sinks and their reference
+xdn vss vbn1 vss vss sky130_fd_pr__nfet_01v8 w=1500 l=6 nf=150 ad=217.5 as=220.4 pd=1543.5 ps=1564.08 $ 54 pF, ten times the gate capacitance that switches on this line (sinks, their dummy)
 xdnc vss vbnc1 vss vss sky130_fd_pr__nfet_01v8 w=280 l=6 nf=28 ad=40.6 as=43.5 pd=322 ps=290
 
 * wire estimates

@@ -30,8 +30,8 @@ xin1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55
 xin2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=370.44 ps=391.02
 
 * NMOS folding sinks, 15 degenerated units a side
-* Each unit is an 8/2 nfet over 12 kohm of high-resistance poly, about 60 mV at 5 uA. The
-* resistor divides the device's channel and flicker noise by (1 + gm R)^2, about 3.5, and adds
+* Each unit is an 8/2 nfet over 10.7 kohm of high-resistance poly, about 53 mV at 5 uA. The
+* resistor divides the device's channel and flicker noise by (1 + gm R)^2, about 3.2, and adds
 * less than it takes away, so the sinks can carry 1.8 times the input pair's current.
 xsink1_1 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 15 at tt, 11.6 at ff_hot; the bias block's reference is four of these units
 xsink1_2 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,7 +48,7 @@ xsink1_12 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd
 xsink1_13 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink1_14 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink1_15 foldn vbn1 degn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrdeg1_1 degn nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 12 kohm at 413 ohm/sq
+xrdeg1_1 degn nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 10.7 kohm, 317 ohm/sq and the heads
 xrdeg1_2 degn nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdeg1_3 degn nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrdeg1_4 degn nfoot vss sky130_fd_pr__res_high_po w=0.35 l=10

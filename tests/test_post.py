@@ -68,6 +68,7 @@ def test_stability(tmp_path):
     columns = {"frequency": FREQUENCY}
     for loop, second in poles.items():
         columns[f"re_{loop}"], columns[f"im_{loop}"] = two_pole(1000, 10e3, second)
+    columns["s2_hold"] = np.full_like(FREQUENCY, 2e-12)
     waves.write(tmp_path / "stability.txt", columns)
     values = figures(post(tmp_path, "stability"))
     for loop, second in poles.items():
@@ -81,11 +82,26 @@ def test_stability_one_loop_fails(tmp_path):
     columns = {"frequency": FREQUENCY}
     for loop in ("ota1", "ota2", "cmfb1", "cmfb2"):
         columns[f"re_{loop}"], columns[f"im_{loop}"] = two_pole(1000 if loop != "cmfb2" else 0.5, 10e3, 20e6)
+    columns["s2_hold"] = np.zeros_like(FREQUENCY)
     waves.write(tmp_path / "stability.txt", columns)
     result = post(tmp_path, "stability")
     assert result.returncode != 0
     assert "cmfb2" in result.stderr
     assert "cmfb2_pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("hold", [5e-9, None])
+def test_stability_refuses_a_held_operating_point(tmp_path, hold):
+    print("post: stability with OTA2's outputs held by the bench, or no hold column")
+    columns = {"frequency": FREQUENCY}
+    for loop in ("ota1", "ota2", "cmfb1", "cmfb2"):
+        columns[f"re_{loop}"], columns[f"im_{loop}"] = two_pole(1000, 10e3, 20e6)
+    if hold is not None:
+        columns["s2_hold"] = np.full_like(FREQUENCY, hold)
+    waves.write(tmp_path / "stability.txt", columns)
+    result = post(tmp_path, "stability")
+    assert result.returncode != 0
+    assert "ota1_pm_deg" not in result.stdout
 
 
 def test_startup(tmp_path):

@@ -79,16 +79,18 @@ The untrimmed offset spreads with a sigma of 2.9 to 3.2 mV over 20 samples at ea
 
 ### Records outside CI
 
-`make spectra` ran the model bench at every corner with spectra of 2^20 cycles, and `make trim-samples` ran the trim procedure over 20 mismatch samples at each corner, both on commit a8512bc. The longer spectra count noise down to 22 Hz instead of 176 Hz, so they read lower.
+`make spectra` ran the model bench at every corner with spectra of 2^20 cycles, and `make trim-samples` ran the trim procedure over 20 mismatch samples at each corner, both on commit c64ccf6 with the extracted first integrator. The longer spectra count noise down to 22 Hz instead of 176 Hz, so they carry more of OTA1's flicker.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, 2^20 cycles (dB) | 78 | 72.8 | 73.6 | 72.0 | 72.0 |
-| Offset after trim, 20 samples (mV) | within 0.4 | -0.225 to 0.199 | -0.249 to 0.252, 14 samples | -0.276 to 0.273 | -0.209 to 0.202 |
-| Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.496 to 0.198 | -0.344 to 0.757, 14 samples | -0.756 to 0.433 | -0.706 to 0.375 |
-| Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.038 | -0.055 to 0.055, 14 samples | -0.040 to 0.054 | -0.038 to 0.029 |
+| SNDR, 2^20 cycles (dB) | 78 | 79.8 | 81.0 | 79.1 | 78.6 |
+| OTA1 in-band noise from 22 Hz, white and flicker (uVrms) | | 6.9, 8.7 | 5.4, 7.3 | 7.8, 9.8 | 8.7, 10.1 |
+| Samples with trimmed figures | 20 | 20 | 20 | 20 | 20 |
+| Offset after trim, 20 samples (mV) | within 0.4 | -0.219 to 0.241 | -0.242 to 0.264 | -0.206 to 0.279 | -0.201 to 0.208 |
+| Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.266 to 0.197 | -0.278 to 0.407 | -0.403 to 0.386 | -0.418 to 0.302 |
+| Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.041 | -0.035 to 0.023 | -0.056 to 0.057 | -0.019 to 0.033 |
 
-At ss_cold six of the 20 samples gave no trimmed figures, which counts as a failure of the record. In those samples the stability bench's operating point put both of OTA2's outputs at the supply, a false state that its DC paths admit at ss_cold and that its seeded node voltages avoid only without mismatch. OTA2's loop gain then read about -240 dB, the model's second integrator got a retention of -5.5e12, and its readings were 0 at both inputs, so the trim procedure stopped. CI's samples at tt are not affected. The model bench now refuses that operating point by name, and the operating point itself is not mended yet, which stands in `signoff/pending`.
+Every sample at every corner gave trimmed figures. The stability bench's operating point no longer admits the false state in which both of OTA2's outputs sat at the supply (design notes, False operating point of OTA2 under mismatch), which had cost six of the 20 samples at ss_cold on commit a8512bc.
 
 ## Trimming a part
 
@@ -109,7 +111,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - kT/C: 4kT/Cs1 a sample, for both sides and both phases, raised by the common-mode capacitors and the trim branches that switch onto the summing nodes (Cs1 is four measured 375 fF units at the corner).
 - OTA1: its input-referred noise from `.noise` in its active-phase connection (Ci1 in feedback, Cs1 on the references, the common-mode capacitors and the second integrator's sampling load), with the bench's DC-path resistors made noiseless. Its white floor (the median from 10 to 20 MHz) is counted over the closed loop's noise bandwidth, pi/2 times the loop's unity-gain frequency, and its flicker excess is integrated over the band that the SNDR counts. Both reach the input multiplied by the capacitance that phase 1 resets over Cs1 (1.30), because every such capacitor picks up the summing-node voltage in phase 2.
 
-The two parts are added as powers and given to the model as one white noise of the same in-band power.
+The model bench prints OTA1's white part (`noise_ota_white_uv`) and flicker part (`noise_ota_flicker_uv`) apart, both as in-band input-referred figures. The parts are added as powers and given to the model as one white noise of the same in-band power. OTA1 is not chopped, so nothing else is counted. The kit models no flicker noise for its high-resistance poly, so the degeneration resistors under OTA1's sinks count with their thermal noise only.
 
 ## Real-number model
 

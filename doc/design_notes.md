@@ -173,10 +173,11 @@ Each candidate was written as a copy of `ota1.spice` and `bias.spice` and run th
 |---|---|---|---|---|
 | c2 | tail 100 uA, pair 240 um, sinks 14 units of 8 by 4 um a side, loads 15 uA | 11.7 | | sinks at 0.15 V in triode, output common mode off by 17 mV |
 | f4 | sinks of 9 by 6 um at a higher folding-node voltage, sink reference cascoded at the cascodes' density, 1.2 pF between the outputs | 8.4 | 9.5 (ss_hot) | tail (107 uA) above the sinks (71 uA) |
-| g4 | sinks of 6 by 2 um over 12 kohm of poly each | 8.0 | 9.6 | tail above the sinks, see below |
+| g4 | sinks of 6 by 2 um over 10.7 kohm of poly each | 8.0 | 9.6 | tail above the sinks, see below |
 | k1 | tail 75 uA, loads 31 uA, sinks 15 units | 11.6 | 14.6 | cascodes' current put the sinks in triode |
 | m5 | tail 80 uA, loads 25 uA, 15 degenerated sinks of 8 by 2 um a side, 0.65 pF between the outputs | 10.1 | 12.6 | cascode margin missed under mismatch, see below |
-| m12 | m5 with a stronger common-mode pair (6 units, 24/0.5 and 18/0.5 um) and the folding nodes 13 mV lower | 10.3 | 13.0 | taken |
+| m12 | m5 with a stronger common-mode pair (6 units, 24/0.5 and 18/0.5 um) and the folding nodes 13 mV lower | 10.3 | 13.0 | cascodes' noise at ff_hot, where the sinks leave saturation |
+| n9 | m12 with its cascode-bias diode at L = 2 um, which tracks the cascodes from ss to ff: the folding nodes sit 7 mV lower at ss_hot and 18 mV higher at ff_hot | 10.1 | 12.3 | taken |
 | m13 | m12 with 1.15 pF between the outputs | 9.8 | 12.4 | largest step at ss_hot in 123.2 ns on the schematic, too close to 150 ns once extracted |
 
 ### Cascodes cut off while slewing (g4)
@@ -185,11 +186,11 @@ The quietest candidate (g4, tail 107 uA against 71 uA a sink) settled the larges
 
 ### Cascode margin under mismatch (m5)
 
-With m5 the cascode-swing row failed at ss_hot on the schematic, by as much as 42.7 mV in 12 of 20 samples. The new common-mode pair (5 units at L = 1 um, about 75 uS) was too weak for the spread of the folding currents, so OTA1's output common mode in the offset bench scattered from 0.40 to 0.47 V across samples, and the folding nodes sat at 0.22 V. A pair of 6 units at L = 0.5 um (about 110 uS) with its sense side wider, which centres the output common mode near 0.51 V, and a cascode bias that puts the folding nodes at 0.21 V at ss_hot bring the least margin to 22.5 mV over the 20 samples (schematic, scratch copy of the working tree at commit 0614077). The lower folding nodes cost 0.4 uVrms of OTA1's noise at ff_hot.
+With m5 the cascode-swing row failed at ss_hot on the schematic, by as much as 42.7 mV in 12 of 20 samples. The new common-mode pair (5 units at L = 1 um, about 75 uS) was too weak for the spread of the folding currents, so OTA1's output common mode in the offset bench scattered from 0.40 to 0.47 V across samples, and the folding nodes sat at 0.22 V. A pair of 6 units at L = 0.5 um (about 110 uS) with its sense side wider, which centres the output common mode near 0.51 V, and a cascode bias that puts the folding nodes at 0.21 V at ss_hot bring the least margin to 22.5 mV over the 20 samples (schematic, scratch copy of the working tree at commit 0614077). The lower folding nodes cost 0.4 uVrms of OTA1's noise at ff_hot. At ff_hot they also put the sinks' devices further out of saturation, so the folding nodes' impedance falls and the NMOS cascodes' flicker reaches the output (5.6 uVrms of the 9.6). The cascode-bias diode was a 0.5/0.5 um device in strong inversion, whose voltage fell from ss to ff faster than the weak-inversion cascodes'. At L = 2 um (1.2/2 um) it tracks them, the folding nodes sit at 0.20 V at ss_hot and 0.19 V at ff_hot, OTA1's noise at ff_hot falls from 13.0 to 12.3 uVrms and the least cascode margin over 20 samples at ss_hot rises from 27.9 to 30.9 mV (offset bench at ss_hot, extracted first integrator, commits c12919f and c64ccf6).
 
 ### The design taken (attempt 4)
 
-Each NMOS sink unit is an 8 by 2 um device over 12 kohm of high-resistance poly (about 60 mV at 5 uA). The resistor divides the device's channel and flicker noise by about 3.5 and adds less than it takes away, and the unit's gate is a fifth of a 20 by 4 um unit's, so the switched gate charge stays small. The bias reference uses four of the same units, and its cascode runs at the density of OTA1's cascodes, so its drain sits at the folding nodes' voltage and the sinks copy it even where their device leaves saturation (ss_hot and ff_hot). The tail is 16 units (80 uA), the input pair 360/0.5 um (about 740 uS at tt), the loads 5 units a side, the common-mode pair 6 units, and a 0.65 pF MIM capacitor between the outputs holds the loop's unity-gain frequency near the first drawing's (17.5 MHz at tt, 13.8 MHz at ss_hot). Its noise on the schematic is 10.3 uVrms at tt (white 7.0, flicker 7.6) and 13.0 uVrms at ff_hot (white 8.8, flicker 9.6), against kT/C's 10.6 and 12.2 uVrms. With m5 the model gave 79.5 dB at tt and 78.4 dB at ff_hot (model bench on the schematic, working copy of commit 0614077), and the same model parameters give 85.3 dB with the noise off and 80.2 dB with a second noise seed, so one 2^16-point spectrum moves by about 0.7 dB with its seed. The extracted figures are in the datasheet.
+Each NMOS sink unit is an 8 by 2 um device over 10.7 kohm of high-resistance poly (about 53 mV at 5 uA). The resistor divides the device's channel and flicker noise by about 3.2 and adds less than it takes away, and the unit's gate is a fifth of a 20 by 4 um unit's, so the switched gate charge stays small. The bias reference uses four of the same units, and its cascode runs at the density of OTA1's cascodes, so its drain sits at the folding nodes' voltage and the sinks copy it even where their device leaves saturation (ss_hot and ff_hot). The tail is 16 units (80 uA), the input pair 360/0.5 um (about 740 uS at tt), the loads 5 units a side, the common-mode pair 6 units, and a 0.65 pF MIM capacitor between the outputs holds the loop's unity-gain frequency near the first drawing's (17.5 MHz at tt, 13.8 MHz at ss_hot). Its noise on the schematic is 10.3 uVrms at tt (white 7.0, flicker 7.6) and 13.0 uVrms at ff_hot (white 8.8, flicker 9.6), against kT/C's 10.6 and 12.2 uVrms. With m5 the model gave 79.5 dB at tt and 78.4 dB at ff_hot (model bench on the schematic, working copy of commit 0614077), and the same model parameters give 85.3 dB with the noise off and 80.2 dB with a second noise seed, so one 2^16-point spectrum moves by about 0.7 dB with its seed. The extracted figures are in the datasheet.
 
 ## Planted fault of the gain trim
 
