@@ -314,3 +314,133 @@ A reviewer who had no part in them worked cases through the real-number model, t
      - The leak is 1 - 1.298 a1/A.
      - ``tests/test_blocks.py`` and the agreement row.
      - 0.012% of gain at tt.
+
+Review of the quiet first integrator
+------------------------------------
+
+The review of the landing at commit b133cc0 read the converting modulator as a designer would, on a clean clone with an empty HOME, and found the two cases below (rows 35 and 36). The plan's reviewers then listed what a quieter OTA1 must respect (rows 37 to 42, rows 21 to 26 of the plan's review). A reviewer who had no part in the redesign read commits c12919f and c64ccf6, ran three short stability and noise runs and found rows 43 to 52. Row 53 was met while answering them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 35
+     - The SNDR measurement is right, so the circuit had to change. An ideal second-order loop with the same coefficients reads 87.0 dB with the project's SNDR code, and 78.4 and 73.0 dB with 20 and 40 uVrms of white input noise. The first OTA1 gave 37.4 uVrms in band at ff_hot against a budget of 12.5, and its white floor alone was about 12 uVrms at tt.
+     - serious, a binding row
+     - OTA1 redrawn with source-degenerated NMOS sinks (8/2 um over 10.7 kohm a unit, 15 a side), a tail of 80 uA against sinks of 76 uA a side, a 360/0.5 um input pair, a stronger common-mode pair and 0.65 pF between its outputs. The candidates were compared by ``.noise`` on copies first (design notes, Noise of OTA1).
+     - The model bench's ``sndr`` row at every corner in CI, and ``make spectra`` (2^20 cycles).
+     - CI_SNDR_RESULT
+   * - 36
+     - The false operating point of OTA2 was the stability bench's: its DC paths held both outputs at the supply with OTA2's input pair off, in 6 of 20 samples at ss_cold. Started from that state, the second integrator escapes it on its own, slowly.
+     - serious (a third of the samples gave no trim)
+     - A comparator of kit devices, joined at DC only through 1e13 H chokes, pulls OTA2's outputs down once the sense node passes 0.4 V, so that state is no solution. A recovery bench of the project's own counts the cycles from that state.
+     - ``make trim-samples`` at every corner, and the rows ``int2_recovery`` (every corner) and ``int2_recovery_mismatch`` (20 samples at ss_cold).
+     - 20 of 20 samples give trimmed figures at every corner (``make trim-samples`` at commit c64ccf6). CI_RECOVERY_RESULT
+   * - 37
+     - A chopper toggled in phase 1 would swap the input gates between the two floating summing nodes and leak about 3% of the state a cycle.
+     - serious if chopped
+     - No chopper was built. The flicker is cut by device area and by the sinks' degeneration.
+     - Reading of ``spice/ota1.spice`` and ``spice/integrator1.spice``.
+     - Does not apply.
+   * - 38
+     - An input chopper's gate charge counts like reset capacitance, and at a fixed load and feedback factor the input pair's own sampled noise does not fall as its gm rises.
+     - serious
+     - No chopper, so the reset capacitance over Cs1 stays 1.30 (the pair's gate charge is not reset). The white floor was taken down by the sinks' and loads' share (degeneration, current split) and a larger load, not by the pair's gm.
+     - The per-device noise split at tt and ff_hot in the design notes, and the model bench's ``noise_ota_white_uv`` and ``noise_ota_flicker_uv`` at every corner.
+     - CI_NOISE_RESULT
+   * - 39
+     - The offset bench's fit cannot part a chopped offset from the DAC step.
+     - serious if chopped
+     - No chopper was built, so the fit is unchanged.
+     - Reading of ``benches/offset.sp``.
+     - Does not apply.
+   * - 40
+     - Smaller common-mode capacitors would rely on the start-up aid, whose window opens only on a fast supply ramp.
+     - serious
+     - The common-mode capacitors stay at Cs1/4.
+     - ``startup`` at every corner.
+     - CI_STARTUP_RESULT The slow-ramp and dip cases of row 28 are still not benches of the project.
+   * - 41
+     - New rows, a wider pair and more extracted devices bring CI toward its 150 CPU-minutes.
+     - serious against the budget
+     - The recovery bench stops at the cycle it measures (at most 20). One 40-cycle calibration run alone is recorded beside the eight-at-once figure, and the whole CI is timed.
+     - ``.ci/run`` on a clean clone under ``/usr/bin/time``.
+     - CI_COST_RESULT
+   * - 42
+     - Taking current from OTA2 would slow the second integrator's step, and the plan's supply row was stale.
+     - minor
+     - OTA2 and its bias lines are unchanged. OTA1 draws about 20 uA more while on.
+     - The ``power`` row at tt in CI, and ``int2_block`` at every corner.
+     - CI_POWER_RESULT
+   * - 43
+     - The reviewer found the taken OTA1 over the plan's noise budget by its own schematic figures (10.3 and 13.0 uVrms at tt and ff_hot) with no SNDR shown for it, and the kit's high-resistance poly carries no flicker model, so ``.noise`` counts only its thermal noise (13.3 nV/rtHz for one unit, checked).
+     - serious
+     - The cascode-bias diode at L = 2 um (row 53 of the design notes' candidates, n9) took OTA1 to about 10.1 and 12.2 uVrms. The resistors' flicker is not bounded: no coefficient for this poly is at hand, and the datasheet says so.
+     - The model bench at every corner in CI and ``make spectra``.
+     - CI_NOISE_RESULT The resistors' flicker stays unestimated.
+   * - 44
+     - With the whole tail steered to one side, that side's sinks take about 78 uA against 95 uA from the pair and the common-mode pair, so the receiving cascode still cuts off during the DAC kick (g4's failure at about 40% of its strength).
+     - moderate
+     - None in the circuit: 18 sink units or a 70 uA tail would cost noise or power, and the largest step settles well inside 150 ns. The folding node rises to 0.87 V at ss_hot and 1.09 V at ff_hot in the largest step and is back at 0.20 V by the phase's end.
+     - ``settle`` at every corner on the extracted block, and a copy of the settling deck at ss_hot and ff_hot that saved the folding nodes (commit acfce0b's netlist).
+     - CI_SETTLE_RESULT
+   * - 45
+     - The stability bench's pull-down comparator holds OTA2's output common mode near 0.65 V, inside the 0.3 to 0.7 V that the guard accepts, so an OTA2 whose common mode really ran high would be held there and pass.
+     - moderate
+     - The bench writes the current that the pull-down takes at the operating point, and the stability post and the model bench refuse more than 1 nA.
+     - ``tests/test_post.py`` (a held and a missing column must fail) and ``stability`` at every corner.
+     - 1.3 pA at tt, 1.0 pA at ss_cold, 85 pA at ss_hot and 139 pA at ff_hot, junction leakage of the off switches (``signoff sim`` of ``stability`` at commit acfce0b's working copy).
+   * - 46
+     - The sink line's decoupling (36 pF) was 6.8 times the gate capacitance that switches on it (5.3 pF of sinks and dummy), below the plan's ten times, and the reference recovers with a time constant near 260 ns.
+     - moderate
+     - The decoupling is 54 pF.
+     - A copy of the settling deck at ss_hot and ff_hot that saved vbn1.
+     - vbn1 stays within -4.7 and +5.5 mV of its operating point through the active phase at ss_hot, and -3.7 and +4.4 mV at ff_hot (extracted first integrator, commit acfce0b's netlist).
+   * - 47
+     - OTA1's output common mode sits 14 to 19 mV above vcmo, because its common-mode pair is skewed for cascode headroom, which leaves less of the start-up row's 25 mV for mismatch.
+     - moderate
+     - None. The skew buys the cascode margin under mismatch at ss_hot (design notes, Cascode margin under mismatch).
+     - ``startup`` at every corner.
+     - CI_STARTUP_RESULT Mismatch samples of the start-up bench were not run.
+   * - 48
+     - Power was not re-measured after OTA1 drew about 20 uA more while on.
+     - moderate
+     - Measured again.
+     - The ``power`` row at tt.
+     - CI_POWER_RESULT
+   * - 49
+     - The recovery row's 25 mV window on OTA2's output common mode has almost no margin under mismatch (one sample settles at 25.8 mV and is counted on its way there).
+     - moderate
+     - None. The window is the work order's definition, and OTA2's common-mode accuracy is recorded in the design notes.
+     - ``int2_recovery_mismatch``.
+     - CI_RECOVERY_RESULT
+   * - 50
+     - The recovery bench biases OTA2 from bench diodes and alternates its feedback bits, so it does not show recovery with the bias block and the loop.
+     - minor
+     - The row's description says so.
+     - Reading of ``benches/recovery.sp`` and ``signoff/fluxsd.toml``.
+     - As described.
+   * - 51
+     - The sink resistors were described as 12 kohm at 413 ohm/sq; one unit is 10.7 kohm, so the drop is about 53 mV and the noise division about 3.2.
+     - minor
+     - The comments and the design notes were corrected.
+     - Reading of ``spice/ota1.spice``.
+     - Corrected.
+   * - 52
+     - The plan still gives OTA1 130 uA while on and 60 dB of DC gain; the loop DC gain is about 53 dB at ss_hot and ff_hot.
+     - minor
+     - None in the project: the plan is not the project's to edit. The model takes both OTAs' DC gains from the stability bench.
+     - ``stability`` at every corner.
+     - CI_GAIN_RESULT
+   * - 53
+     - The settling bench's first decision at ff_hot went the other way, so its measured phase took a 26 mV step and the row was met without testing the largest step.
+     - moderate
+     - The bench starts x2 at -0.2 V, and a row of the project's own holds the measured step above 200 mV.
+     - ``settle`` at every corner, rows ``settle`` and ``settle_step``.
+     - CI_SETTLE_RESULT

@@ -352,7 +352,7 @@ def input_row():
         dict(kind="p", wf=10000, l=500, regions=regions, gates=gates, well="tail"),
         dict(kind="p", wf=8000, l=500, regions=["foldn", "cmtail", "foldp", "cmtail", "foldn", "cmtail", "foldp"],
              gates=["vsense"] * 6, well="cmtail"),
-        dict(kind="p", wf=6000, l=500, regions=["vss", "cmtail"] * 3 + ["vss"], gates=["vcm"] * 6, well="cmtail"),
+        dict(kind="p", wf=8000, l=500, regions=["vss", "cmtail"] * 3 + ["vss"], gates=["vcm"] * 6, well="cmtail"),
     ])
 
 

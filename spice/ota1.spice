@@ -112,8 +112,8 @@ xtop2_5 topp vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=1
 xcp1 outn vbpc1 topn vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.834 as=4.834 pd=34.49 ps=34.49 $ gm/ID 13 at 1 uA/um, L=0.5, pfet tt
 xcp2 outp vbpc1 topp vddo sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=3 ad=4.834 as=4.834 pd=34.49 ps=34.49
 
-* common-mode pair, 6 bias units; the sense side is wider so that the output common mode sits
-* near 0.51 V, above the cascodes' floor under mismatch at ss_hot
+* common-mode pair, 6 bias units, about 110 uS a device, which holds OTA1's output common
+* mode within about 20 mV of vcmo under mismatch
 xcmt_1 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ gm/ID 9 at 1 uA/um, L=1, pfet tt; 5 uA a unit
 xcmt_2 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcmt_3 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -122,8 +122,8 @@ xcmt_5 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=
 xcmt_6 cmtail vbp1 vddo vddo sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcm1 foldn vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ gm/ID 16 at 0.33 uA/um, L=0.5, pfet tt
 xcm2 foldp vsense cmtail cmtail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xcm3 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xcm4 vss vcm cmtail cmtail sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
 * differential load, which holds the loop's unity-gain frequency near what settling needs
 * and so lowers the sampled white noise

@@ -176,17 +176,21 @@ Each candidate was written as a copy of `ota1.spice` and `bias.spice` and run th
 | g4 | sinks of 6 by 2 um over 10.7 kohm of poly each | 8.0 | 9.6 | tail above the sinks, see below |
 | k1 | tail 75 uA, loads 31 uA, sinks 15 units | 11.6 | 14.6 | cascodes' current put the sinks in triode |
 | m5 | tail 80 uA, loads 25 uA, 15 degenerated sinks of 8 by 2 um a side, 0.65 pF between the outputs | 10.1 | 12.6 | cascode margin missed under mismatch, see below |
-| m12 | m5 with a stronger common-mode pair (6 units, 24/0.5 and 18/0.5 um) and the folding nodes 13 mV lower | 10.3 | 13.0 | cascodes' noise at ff_hot, where the sinks leave saturation |
+| m12 | m5 with a stronger common-mode pair (6 units, 24/0.5 and 18/0.5 um, later 24/0.5 on both sides) and the folding nodes 13 mV lower | 10.3 | 13.0 | cascodes' noise at ff_hot, where the sinks leave saturation |
 | n9 | m12 with its cascode-bias diode at L = 2 um, which tracks the cascodes from ss to ff: the folding nodes sit 7 mV lower at ss_hot and 18 mV higher at ff_hot | 10.1 | 12.3 | taken |
 | m13 | m12 with 1.15 pF between the outputs | 9.8 | 12.4 | largest step at ss_hot in 123.2 ns on the schematic, too close to 150 ns once extracted |
 
 ### Cascodes cut off while slewing (g4)
 
-The quietest candidate (g4, tail 107 uA against 71 uA a sink) settled the largest step at ss_hot in 133.1 ns on the schematic against 118.5 ns for the first drawing. The DAC kick puts about 0.3 V across the summing nodes, the input pair then hands one folding node the whole tail, and with the tail above the sink current that node charged to 1.1 V and cut its cascode off for about 90 ns, while the other output rose on 10 uA of load current alone. The fix keeps every sink above half the tail plus its load (m5: 76 uA against 86 uA of tail and 26 uA of load), which costs about 2 uVrms of OTA1's noise at tt against g4.
+The quietest candidate (g4, tail 107 uA against 71 uA a sink) settled the largest step at ss_hot in 133.1 ns on the schematic against 118.5 ns for the first drawing. The DAC kick puts about 0.3 V across the summing nodes, the input pair then hands one folding node the whole tail, and with the tail above the sink current that node charged to 1.1 V and cut its cascode off for about 90 ns, while the other output rose on 10 uA of load current alone. The taken design still lets the receiving cascode cut off in that kick, because one side's sinks (about 78 uA) are below the whole tail plus the common-mode share (about 95 uA). The excess is 17 uA instead of 36 uA, and loads of 26 uA instead of 10 uA pull the other output, so the folding node rises to 0.87 V at ss_hot and 1.09 V at ff_hot and is back at 0.20 V within the phase, and the largest step settles in 121 ns at ss_hot on the extracted block. Sinks of 18 units a side would keep the cascode on, at 15 uA more of supply and more sink noise (not simulated), so they were not taken.
 
 ### Cascode margin under mismatch (m5)
 
-With m5 the cascode-swing row failed at ss_hot on the schematic, by as much as 42.7 mV in 12 of 20 samples. The new common-mode pair (5 units at L = 1 um, about 75 uS) was too weak for the spread of the folding currents, so OTA1's output common mode in the offset bench scattered from 0.40 to 0.47 V across samples, and the folding nodes sat at 0.22 V. A pair of 6 units at L = 0.5 um (about 110 uS) with its sense side wider, which centres the output common mode near 0.51 V, and a cascode bias that puts the folding nodes at 0.21 V at ss_hot bring the least margin to 22.5 mV over the 20 samples (schematic, scratch copy of the working tree at commit 0614077). The lower folding nodes cost 0.4 uVrms of OTA1's noise at ff_hot. At ff_hot they also put the sinks' devices further out of saturation, so the folding nodes' impedance falls and the NMOS cascodes' flicker reaches the output (5.6 uVrms of the 9.6). The cascode-bias diode was a 0.5/0.5 um device in strong inversion, whose voltage fell from ss to ff faster than the weak-inversion cascodes'. At L = 2 um (1.2/2 um) it tracks them, the folding nodes sit at 0.20 V at ss_hot and 0.19 V at ff_hot, OTA1's noise at ff_hot falls from 13.0 to 12.3 uVrms and the least cascode margin over 20 samples at ss_hot rises from 27.9 to 30.9 mV (offset bench at ss_hot, extracted first integrator, commits c12919f and c64ccf6).
+With m5 the cascode-swing row failed at ss_hot on the schematic, by as much as 42.7 mV in 12 of 20 samples. The new common-mode pair (5 units at L = 1 um, about 75 uS) was too weak for the spread of the folding currents, so OTA1's output common mode in the offset bench scattered from 0.40 to 0.47 V across samples, and the folding nodes sat at 0.22 V. A pair of 6 units at L = 0.5 um (about 110 uS) with its sense side wider, which centred the output common mode near 0.51 V, and a cascode bias that put the folding nodes at 0.21 V at ss_hot brought the least margin to 22.5 mV over the 20 samples (schematic, scratch copy of the working tree at commit 0614077). The lower folding nodes cost 0.4 uVrms of OTA1's noise at ff_hot. At ff_hot they also put the sinks' devices further out of saturation, so the folding nodes' impedance falls and the NMOS cascodes' flicker reaches the output (5.6 uVrms of the 9.6). The cascode-bias diode was a 0.5/0.5 um device in strong inversion, whose voltage fell from ss to ff faster than the weak-inversion cascodes'. At L = 2 um (1.2/2 um) it tracks them, the folding nodes sit at 0.20 V at ss_hot and 0.19 V at ff_hot, OTA1's noise at ff_hot falls from 13.0 to 12.3 uVrms and the least cascode margin over 20 samples at ss_hot rises from 27.9 to 30.9 mV (offset bench at ss_hot, extracted first integrator, commits c12919f and c64ccf6).
+
+### Output common mode off vcmo
+
+The skewed common-mode pair held OTA1's output common mode 14 to 25 mV above vcmo, and the CI run of commit 83fa5a1 failed the start-up rows at tt and ff_hot: the output common mode never came within 25 mV of vcmo for four cycles running (24.9 and 35.5 mV at the end of 50 cycles). The pair's two sides are now equal (24/0.5 um each), which puts the common mode within about 7 mV of vcmo at the operating point, and the cascode margin rests on the lower folding nodes alone. Start-up takes 6, 6, 6 and 5 cycles for the output common modes and 16, 14, 16 and 14 for the summing nodes at tt, ss_cold, ss_hot and ff_hot, and the least cascode margin over 20 samples at ss_hot is 11.9 mV (`startup` and `offset` on the extracted block, working copy of commit 83fa5a1).
 
 ### The design taken (attempt 4)
 
