@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan alone. Their findings and the fixes taken into the plan are listed first. Two more cases came from a second reading of the plan, and the changes made while building the first cut were reviewed again by a reviewer who had not built them. Every figure below is from a simulation in ngspice 45 with the SKY130 models, run with ``signoff sim`` or ``signoff run`` on the project's configurations; the run is named beside it. Figures up to finding 17 are from the schematic. From finding 18 on, the modulator's benches simulate the extracted first integrator with every other block from its schematic, and the stability bench stays schematic. The model rows are not built yet.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan alone. Their findings and the fixes taken into the plan are listed first. Two more cases came from a second reading of the plan, and the changes made while building the first cut were reviewed again by a reviewer who had not built them. Every figure below is from a simulation in ngspice 45 with the SKY130 models, run with ``signoff sim`` or ``signoff run`` on the project's configurations; the run is named beside it. Figures up to finding 17 are from the schematic. From finding 18 on, the modulator's benches simulate the extracted first integrator with every other block from its schematic, and the stability bench stays schematic.
 
 Findings on the plan
 --------------------
@@ -318,7 +318,7 @@ A reviewer who had no part in them worked cases through the real-number model, t
 Review of the quiet first integrator
 ------------------------------------
 
-The review of the landing at commit b133cc0 read the converting modulator as a designer would, on a clean clone with an empty HOME, and found the two cases below (rows 35 and 36). The plan's reviewers then listed what a quieter OTA1 must respect (rows 37 to 42, rows 21 to 26 of the plan's review). A reviewer who had no part in the redesign read commits c12919f and c64ccf6, ran three short stability and noise runs and found rows 43 to 52. Row 53 was met while answering them.
+The review of the landing at commit b133cc0 read the converting modulator as a designer would, on a clean clone with an empty HOME, and found the two cases below (rows 35 and 36). The plan's reviewers then listed what a quieter OTA1 must respect (rows 37 to 42, rows 21 to 26 of the plan's review). A reviewer who had no part in the redesign read commits c12919f and c64ccf6, ran three short stability and noise runs and found rows 43 to 52, and found the replica bias, the cascode headroom, the resistors' matching and the noise referral sound. Row 53 was met while answering them.
 
 .. list-table::
    :header-rows: 1
@@ -335,13 +335,13 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - serious, a binding row
      - OTA1 redrawn with source-degenerated NMOS sinks (8/2 um over 10.7 kohm a unit, 15 a side), a tail of 80 uA against sinks of 76 uA a side, a 360/0.5 um input pair, a stronger common-mode pair and 0.65 pF between its outputs. The candidates were compared by ``.noise`` on copies first (design notes, Noise of OTA1).
      - The model bench's ``sndr`` row at every corner in CI, and ``make spectra`` (2^20 cycles).
-     - CI_SNDR_RESULT
+     - Met: 80.0, 80.7, 79.2 and 78.7 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152, model, noise estimated). The 79 dB aimed at is missed by 0.3 dB at ff_hot. The 2^20-cycle spectra give 79.7, 80.9, 79.2 and 78.4 dB (``make spectra`` at commit 5210152).
    * - 36
      - The false operating point of OTA2 was the stability bench's: its DC paths held both outputs at the supply with OTA2's input pair off, in 6 of 20 samples at ss_cold. Started from that state, the second integrator escapes it on its own, slowly.
      - serious (a third of the samples gave no trim)
      - A comparator of kit devices, joined at DC only through 1e13 H chokes, pulls OTA2's outputs down once the sense node passes 0.4 V, so that state is no solution. A recovery bench of the project's own counts the cycles from that state.
      - ``make trim-samples`` at every corner, and the rows ``int2_recovery`` (every corner) and ``int2_recovery_mismatch`` (20 samples at ss_cold).
-     - 20 of 20 samples give trimmed figures at every corner (``make trim-samples`` at commit c64ccf6). CI_RECOVERY_RESULT
+     - 20 of 20 samples give trimmed figures at every corner (``make trim-samples`` at commit 5210152). The recovery takes 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and 12 to 13 over 20 samples at ss_cold (CI run of commit 5210152).
    * - 37
      - A chopper toggled in phase 1 would swap the input gates between the two floating summing nodes and leak about 3% of the state a cycle.
      - serious if chopped
@@ -353,7 +353,7 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - serious
      - No chopper, so the reset capacitance over Cs1 stays 1.30 (the pair's gate charge is not reset). The white floor was taken down by the sinks' and loads' share (degeneration, current split) and a larger load, not by the pair's gm.
      - The per-device noise split at tt and ff_hot in the design notes, and the model bench's ``noise_ota_white_uv`` and ``noise_ota_flicker_uv`` at every corner.
-     - CI_NOISE_RESULT
+     - OTA1 gives 6.9 uVrms white and 7.4 uVrms flicker in band at tt, and 8.7 and 8.6 uVrms at ff_hot, against kT/C's 10.6 and 13.0 uVrms (CI run of commit 5210152, model bench).
    * - 39
      - The offset bench's fit cannot part a chopped offset from the DAC step.
      - serious if chopped
@@ -365,31 +365,31 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - serious
      - The common-mode capacitors stay at Cs1/4.
      - ``startup`` at every corner.
-     - CI_STARTUP_RESULT The slow-ramp and dip cases of row 28 are still not benches of the project.
+     - The output common modes are ready in 6, 6, 6 and 5 cycles and the summing nodes in 16, 14, 16 and 14 at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152). The slow-ramp and dip cases of row 28 are still not benches of the project.
    * - 41
      - New rows, a wider pair and more extracted devices bring CI toward its 150 CPU-minutes.
      - serious against the budget
      - The recovery bench stops at the cycle it measures (at most 20). One 40-cycle calibration run alone is recorded beside the eight-at-once figure, and the whole CI is timed.
      - ``.ci/run`` on a clean clone under ``/usr/bin/time``.
-     - CI_COST_RESULT
+     - 67.0 CPU-minutes for the CI run of commit 5210152 on a machine that ran the eight-at-once calibration in 315.4 s against the slower machine's 316 s; one calibration run alone took 82.3 s of analysis.
    * - 42
      - Taking current from OTA2 would slow the second integrator's step, and the plan's supply row was stale.
      - minor
      - OTA2 and its bias lines are unchanged. OTA1 draws about 20 uA more while on.
      - The ``power`` row at tt in CI, and ``int2_block`` at every corner.
-     - CI_POWER_RESULT
+     - 344.9 uW at tt against 350 uW (CI run of commit 5210152). The second integrator's slower step takes 79.4, 77.3, 100.7 and 73.5 ns at tt, ss_cold, ss_hot and ff_hot (``int2_block`` at commit 5210152).
    * - 43
      - The reviewer found the taken OTA1 over the plan's noise budget by its own schematic figures (10.3 and 13.0 uVrms at tt and ff_hot) with no SNDR shown for it, and the kit's high-resistance poly carries no flicker model, so ``.noise`` counts only its thermal noise (13.3 nV/rtHz for one unit, checked).
      - serious
-     - The cascode-bias diode at L = 2 um (row 53 of the design notes' candidates, n9) took OTA1 to about 10.1 and 12.2 uVrms. The resistors' flicker is not bounded: no coefficient for this poly is at hand, and the datasheet says so.
+     - The cascode-bias diode at L = 2 um (candidate n9 in the design notes) took OTA1 to about 10.1 and 12.2 uVrms. The resistors' flicker is not bounded: no coefficient for this poly is at hand, and the datasheet says so.
      - The model bench at every corner in CI and ``make spectra``.
-     - CI_NOISE_RESULT The resistors' flicker stays unestimated.
+     - OTA1 gives 6.9 uVrms white and 7.4 uVrms flicker in band at tt, and 8.7 and 8.6 uVrms at ff_hot, against kT/C's 10.6 and 13.0 uVrms (CI run of commit 5210152, model bench). The resistors' flicker stays unestimated.
    * - 44
      - With the whole tail steered to one side, that side's sinks take about 78 uA against 95 uA from the pair and the common-mode pair, so the receiving cascode still cuts off during the DAC kick (g4's failure at about 40% of its strength).
      - moderate
      - None in the circuit: 18 sink units or a 70 uA tail would cost noise or power, and the largest step settles well inside 150 ns. The folding node rises to 0.87 V at ss_hot and 1.09 V at ff_hot in the largest step and is back at 0.20 V by the phase's end.
      - ``settle`` at every corner on the extracted block, and a copy of the settling deck at ss_hot and ff_hot that saved the folding nodes (commit acfce0b's netlist).
-     - CI_SETTLE_RESULT
+     - The largest step settles in 92.5, 105.5, 122.0 and 64.6 ns at tt, ss_cold, ss_hot and ff_hot, with steps of 222.0 to 224.8 mV (CI run of commit 5210152).
    * - 45
      - The stability bench's pull-down comparator holds OTA2's output common mode near 0.65 V, inside the 0.3 to 0.7 V that the guard accepts, so an OTA2 whose common mode really ran high would be held there and pass.
      - moderate
@@ -407,19 +407,19 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - moderate
      - None. The skew buys the cascode margin under mismatch at ss_hot (design notes, Cascode margin under mismatch).
      - ``startup`` at every corner.
-     - CI_STARTUP_RESULT Mismatch samples of the start-up bench were not run.
+     - The output common modes are ready in 6, 6, 6 and 5 cycles and the summing nodes in 16, 14, 16 and 14 at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152). Mismatch samples of the start-up bench were not run.
    * - 48
      - Power was not re-measured after OTA1 drew about 20 uA more while on.
      - moderate
      - Measured again.
      - The ``power`` row at tt.
-     - CI_POWER_RESULT
+     - 344.9 uW at tt against 350 uW (CI run of commit 5210152). The second integrator's slower step takes 79.4, 77.3, 100.7 and 73.5 ns at tt, ss_cold, ss_hot and ff_hot (``int2_block`` at commit 5210152).
    * - 49
      - The recovery row's 25 mV window on OTA2's output common mode has almost no margin under mismatch (one sample settles at 25.8 mV and is counted on its way there).
      - moderate
      - None. The window is the work order's definition, and OTA2's common-mode accuracy is recorded in the design notes.
      - ``int2_recovery_mismatch``.
-     - CI_RECOVERY_RESULT
+     - The recovery takes 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and 12 to 13 over 20 samples at ss_cold (CI run of commit 5210152).
    * - 50
      - The recovery bench biases OTA2 from bench diodes and alternates its feedback bits, so it does not show recovery with the bias block and the loop.
      - minor
@@ -437,10 +437,10 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - minor
      - None in the project: the plan is not the project's to edit. The model takes both OTAs' DC gains from the stability bench.
      - ``stability`` at every corner.
-     - CI_GAIN_RESULT
+     - OTA1's loop DC gain is 56.3, 57.8, 53.1 and 53.0 dB and its unity-gain frequency 17.2, 18.6, 13.0 and 16.1 MHz at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152).
    * - 53
      - The settling bench's first decision at ff_hot went the other way, so its measured phase took a 26 mV step and the row was met without testing the largest step.
      - moderate
      - The bench starts x2 at -0.2 V, and a row of the project's own holds the measured step above 200 mV.
      - ``settle`` at every corner, rows ``settle`` and ``settle_step``.
-     - CI_SETTLE_RESULT
+     - The largest step settles in 92.5, 105.5, 122.0 and 64.6 ns at tt, ss_cold, ss_hot and ff_hot, with steps of 222.0 to 224.8 mV (CI run of commit 5210152).

@@ -35,58 +35,60 @@ With phase 1 while clk is high and phase 2 while it is low, the modulator comput
 
 ## Results
 
-The first integrator is drawn (`layout/integrator1.py`, 264.70 by 190.97 um, 50,548 um2) and every transistor bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit a8512bc on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF OPEN for `signoff/fluxsd.toml`, with the SNDR row its only failure, and SIGNOFF PASS for `signoff/integrator1.toml`. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet (`doc/datasheet.md`) has the same results with the model's parameters and the longer records.
+The first integrator is drawn (`layout/integrator1.py`, 264.70 by 204.06 um, 54,016 um2) and every transistor bench of the modulator simulates its Magic extraction, with every other block from its schematic. The figures below come from the CI run of commit 5210152 on a clean clone with an empty HOME (`.ci/run`, ngspice 45, SKY130 models), which ended in SIGNOFF PASS for both `signoff/fluxsd.toml` and `signoff/integrator1.toml`, with `signoff/pending` empty. The limits are the specification's, and the corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 125 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The datasheet (`doc/datasheet.md`) has the same results with the model's parameters and the longer records.
 
 | Row | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | -0.061 | -0.018 | 0.031 | -0.092 |
-| Model minus transistors on that decoded value (% of span) | within 0.5 | model and extracted first integrator | 0.092 | 0.031 | -0.037 | 0.104 |
-| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 98.4 | 104.5 | 132.4 | 97.0 |
-| First integrator settling, drawn block alone in its configuration (ns) | 150 | extracted | 98.4 | 104.5 | 132.4 | 97.0 |
-| OTA1 loop phase margin (deg) | 55 | schematic | 89.1 | 90.1 | 90.7 | 88.5 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | extracted first integrator | -0.140 | -0.018 | -0.049 | 0.006 |
+| Model minus transistors on that decoded value (% of span) | within 0.5 | model and extracted first integrator | 0.140 | 0.018 | 0.049 | 0.000 |
+| First integrator settling of the largest step to 0.1% (ns) | 150 (120 stretch) | extracted first integrator | 92.5 | 105.5 | 122.0 | 64.6 |
+| Step of that phase (mV) | 200, own row | extracted first integrator | 223.3 | 223.3 | 222.0 | 224.8 |
+| OTA1 loop phase margin (deg) | 55 | schematic | 80.9 | 81.1 | 82.6 | 80.3 |
 | OTA2 loop phase margin (deg) | 55 | schematic | 81.5 | 84.5 | 81.0 | 77.7 |
-| OTA1 common-mode loop phase margin (deg) | 55 | schematic | 90.8 | 91.2 | 91.2 | 91.2 |
+| OTA1 common-mode loop phase margin (deg) | 55 | schematic | 91.9 | 91.8 | 92.5 | 92.5 |
 | OTA2 common-mode loop phase margin (deg) | 55 | schematic | 85.9 | 87.0 | 85.8 | 84.5 |
-| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 4 | 6 | 4 | 3 |
-| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 4 | 7 | 4 | 0 |
-| Modulator power (uW) | 350 at tt | extracted first integrator | 324.5 | | | |
-| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 73.7 | 74.4 | 72.8 | 72.6 |
-| Offset before trim, 20 mismatch samples, least and greatest (mV) | reported; within 10, own row | model; extracted first integrator | -3.86, 8.03 | -3.89, 7.44 | -3.94, 8.12 | -4.05, 8.19 |
-| Offset after trim, 20 samples (mV) | within 0.4 at tt | model | -0.225, 0.199 | | | |
-| Offset drift across 1.62 to 1.98 V and -40 to 125 C with the 27 C codes, 20 samples (mV) | within 1.5 at tt | model | -0.496, 0.198 | | | |
-| Gain error after trim, 20 samples (%) | within 0.2 at tt | model | -0.047, 0.038 | | | |
-| OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 80.7 | |
+| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 6 | 6 | 6 | 5 |
+| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 16 | 14 | 16 | 14 |
+| Second integrator's recovery from both outputs at the supply, cycles | 20, own row | transistors | 10 | 12 (13 over 20 samples) | 9 | 6 |
+| Modulator power (uW) | 350 at tt | extracted first integrator | 344.9 | | | |
+| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.2 | 78.7 |
+| OTA1 in-band noise, white and flicker (uVrms) | | estimate from `.noise` | 6.9, 7.4 | 5.4, 6.2 | 7.7, 8.3 | 8.7, 8.6 |
+| kT/C in-band noise (uVrms) | | estimate | 10.6 | 8.8 | 11.5 | 13.0 |
+| Figure of merit, SNDR + 10 log10(10 kHz / power at tt) (dB) | | model and extracted first integrator | 154.6 | 155.3 | 153.8 | 153.3 |
+| Offset before trim, 20 mismatch samples, least and greatest (mV) | reported; within 10, own row | model; extracted first integrator | -2.91, 2.56 | -2.93 to 2.67 over ss_cold, ss_hot and ff_hot (offset bench) | | |
+| Offset after trim, 20 samples (mV) | within 0.4 at tt | model | -0.213, 0.246 | | | |
+| Offset drift across 1.62 to 1.98 V and -40 to 125 C with the 27 C codes, 20 samples (mV) | within 1.5 at tt | model | -0.290, 0.217 | | | |
+| Gain error after trim, 20 samples (%) | within 0.2 at tt | model | -0.047, 0.028 | | | |
+| OTA1 cascode margin at 0.7 of full scale, 20 samples, least (mV) | above 0, own row | extracted first integrator | | | 11.9 | |
 | Offset trim at code +31 (mV) | 12 to 20, own row | schematic | 15.9 | 18.2 | 18.2 | 13.8 |
 | Gain trim at code +15 (%) | 1.2 to 2.0, own row | schematic | 1.53 | 1.72 | 1.74 | 1.38 |
 | Non-overlap gap (ns) | 4, own row | schematic | | | | 5.60 |
 | Decimator bench failures, reset test unknown outputs | 0, 0 | logic | 0, 0 | | | |
 | Decimator flow: route violations, setup and hold slack at ss_100C_1v60 and ff_n40C_1v95 with 5% derate (ns) | 0, above 0 | logic, routed | 0; 176.8, 0.78; 182.6, 0.21 | | | |
 
-The SNDR row is missed at every corner and stands in `signoff/pending` with its best figure. OTA1's NMOS folding sinks set its noise, 33.8 uVrms in band at tt against 10.6 uVrms of kT/C, and the design notes (section Noise of OTA1) record three attempts and what a fix needs: a new split of OTA1's currents and a new drawing of the first integrator. The settling stretch row (120 ns) is missed at ss_hot by 12.4 ns; it gates nothing. The noise is an estimate from `.noise` and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient. The largest-step phase still kicks the wrong way, by about 285 mV differential, before OTA1 has slewed the DAC charge across (the design notes, section "Wrong-way kick of the DAC charge", explain why). OTA1's loop DC gain is 49.8 dB at ff_hot and its unity-gain frequency 14.1 MHz at ss_hot, against the plan's 60 dB and 19 MHz; the model carries both. Five planted faults are caught in CI: a missing Miller capacitor in OTA2, a gain-trim sign pair with swapped gates (it halves the model's gain steps), a decimator integrator one bit too narrow, a missing sink unit in OTA1's schematic and an unconnected Ci1 unit in the layout.
+Every row of the specification is met at every corner. The SNDR's margin over 78 dB is 0.7 dB at ff_hot, where kT/C (13.0 uVrms), OTA1 (12.2 uVrms) and the loop's own quantization noise (about 10 uVrms, from the model with its noise off) add up, so the 79 dB aimed at is reached at tt, ss_cold and ss_hot and missed by 0.3 dB at ff_hot. The 2^20-cycle spectra of `make spectra` (commit 5210152), which count flicker from 22 Hz, give 79.7, 80.9, 79.2 and 78.4 dB, a margin of 0.4 dB at ff_hot. The noise is an estimate from `.noise` and kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient, and the kit models no flicker noise for the high-resistance poly under OTA1's sinks. OTA1's NMOS folding sinks are degenerated by that poly, which is what took OTA1 from 33.8 to 10.1 uVrms at tt (design notes, section Noise of OTA1). The settling stretch row (120 ns) is missed at ss_hot by 2.0 ns; it gates nothing. OTA1's loop DC gain is 53.0 dB at ff_hot and its unity-gain frequency 13.0 MHz at ss_hot, against the plan's 60 dB and 19 MHz; the model carries both. Five planted faults are caught in CI: a missing Miller capacitor in OTA2, a gain-trim sign pair with swapped gates (it halves the model's gain steps), a decimator integrator one bit too narrow, a missing sink unit in OTA1's schematic and an unconnected Ci1 unit in the layout.
 
-The block benches were also run once, outside CI, at five crossings of the specification's ranges (`make crossings`). The non-overlap gap missed 4 ns at ff, 1.98 V and -40 C and was mended; every other row held. The design notes give the table.
+The block benches were also run once, outside CI, at five crossings of the specification's ranges (`make crossings`, on the first drawing of OTA1). The non-overlap gap missed 4 ns at ff, 1.98 V and -40 C and was mended; every other row held. The design notes give the table. The second integrator's slower step (`int2_block`) takes 79.4, 77.3, 100.7 and 73.5 ns at tt, ss_cold, ss_hot and ff_hot (`signoff sim benches/blocks.toml int2_block` at commit 5210152), under the 130 ns that its settling needs.
 
 ## Cost of CI
 
-A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands.
+A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands. One such run alone, with the machine otherwise idle, took 82.3 s of analysis (84.8 s of wall time and 85.0 s of user CPU); a later machine can be scaled by that figure as well, because the eight-at-once figure depends on how many real cores a machine has.
 
-The CI run of commit a8512bc took 1724 s of wall time and 6596 s of CPU (6530 s user and 65 s system, from `/usr/bin/time` around `.ci/run`), 109.9 CPU-minutes, inside the budget. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. On a 2-core machine as slow as this one CI would take about 55 minutes of wall time. One 400-cycle conversion at ff_hot took 788 s of CPU (13.1 minutes) with the machine otherwise idle, inside the 15 minutes allowed and above the 10 aimed at.
+The CI run of commit 5210152 took 1061 s of wall time and 4020 s of CPU (3939 s user and 81 s system, from `/usr/bin/time` around `.ci/run`), 67.0 CPU-minutes, inside the budget. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. The times below are ngspice's analysis times from the run folders of that CI run.
 
 | Bench | Runs | Time (s) | Mean a run (s) |
 |---|---|---|---|
-| convert (400 cycles, then the model's block simulations) | 4 | 3285 | 821 (791 at tt to 857 at ss_cold), ngspice's analysis of the 400 cycles |
-| model (20 samples at tt and the four corners) | 24 | 1311 | 55, from the run folders' times |
-| offset and OTA1 swing (20 mismatch samples each) | 82 | 690 | 8.4, from the run folders' times |
-| startup (51 cycles) | 4 | 429 | 107 |
-| flow (OpenROAD on sky130hd) | 1 | 259 | 259, CPU of the flow script when built |
-| trim | 4 | 111 | 28 |
-| settle, modulator configuration | 4 | 43 | 11 |
-| settle, first integrator configuration | 4 | 43 | 11 |
-| edges | 1 | 20 | 20 |
-| stability | 4 | 11 | 2.8 |
-| decimator (cocotb bench and reset test) | 1 | 17 | 17, CPU when built |
+| convert (400 cycles, then the model's block simulations) | 4 | 1723 | 431 (413 to 440), of which the 400 cycles 413 to 431 |
+| offset and OTA1 swing (20 mismatch samples each) | 82 | 332 | 4.0 |
+| startup (51 cycles) | 4 | 244 | 61 |
+| model (20 samples at tt and the four corners) | 24 | 200 | 8.3 |
+| trim | 4 | 74 | 19 |
+| recovery (at most 20 cycles, 20 samples at ss_cold and the four corners) | 24 | 58 | 2.4 |
+| settle, modulator configuration | 4 | 23 | 5.6 |
+| edges | 1 | 16 | 16 |
+| stability | 4 | 8 | 1.9 |
 
-The rest of the CPU is the faults' reruns, signoff's own work (netlists, extraction, DRC and LVS) and the tests (50 s).
+The rest of the CPU is the flow (OpenROAD on sky130hd), the decimator's cocotb bench, the faults' reruns, signoff's own work (netlists, extraction, DRC and LVS), the first integrator's configuration and the tests (34 s).
 
 ## Using it
 
@@ -99,7 +101,7 @@ make convert CORNER=tt    # draws the first integrator, then the 400-cycle conve
 make test                 # the measurement and sizing tests
 ```
 
-Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make offset`, `make trim`, `make edges`, `make model`, `make decimator`, `make flow`, and `make decision` and `make int2_block` from the block configuration `benches/blocks.toml`). `make spectra` runs the model bench at every corner with spectra of 2^20 cycles, `make trim-samples` runs the trim procedure over 20 mismatch samples at every corner, and `make plots` draws the datasheet's plots from the spectra's runs. `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at the crossing corners of `benches/crossings.toml`, `make accuracy` compares the conversion with a run at half its step, `make review` repeats the runs of the design review, `make trim-codes` converts at several trim codes, `make picture` redraws `doc/integrator1_layout.png` and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
+Other benches run the same way (`make settle CORNER=ss_hot`, `make stability`, `make startup`, `make recovery`, `make offset`, `make trim`, `make edges`, `make model`, `make decimator`, `make flow`, and `make decision` and `make int2_block` from the block configuration `benches/blocks.toml`). `make spectra` runs the model bench at every corner with spectra of 2^20 cycles, `make trim-samples` runs the trim procedure over 20 mismatch samples at every corner, and `make plots` draws the datasheet's plots from the spectra's runs. `make signoff` runs both sign-off configurations, `make crossings` runs the block benches at the crossing corners of `benches/crossings.toml`, `make accuracy` compares the conversion with a run at half its step, `make review` repeats the runs of the design review, `make trim-codes` converts at several trim codes, `make picture` redraws `doc/integrator1_layout.png` and `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/`. Runs are written under `build/signoff/`.
 
 ## Layout of the repository
 

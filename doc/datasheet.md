@@ -49,46 +49,47 @@ A word decodes as 2 data / 2^21 - 1 in fractions of full scale. The word at edge
 
 ## Results
 
-Every figure below comes from the CI run of commit a8512bc (`.ci/run` on a clean clone), unless its row names another run. Transistor figures simulate the drawn first integrator's Magic extraction with every other block from its schematic, and model figures come from the real-number model with parameters from block simulations at the same corner and sample.
+Every figure below comes from the CI run of commit 5210152 (`.ci/run` on a clean clone), unless its row names another run. Transistor figures simulate the drawn first integrator's Magic extraction with every other block from its schematic, and model figures come from the real-number model with parameters from block simulations at the same corner and sample.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | transistors, extracted | -0.061 | -0.018 | 0.031 | -0.092 |
-| Model minus transistors on that decoded value (% of span) | within 0.5 | model and transistors | 0.092 | 0.031 | -0.037 | 0.104 |
-| Settling of the largest step (220 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 98.4 | 104.5 | 132.4 | 97.0 |
-| OTA1, OTA2 loop phase margin (deg) | 55 | schematic | 89.1, 81.5 | 90.1, 84.5 | 90.7, 81.0 | 88.5, 77.7 |
-| Common-mode loop phase margins (deg) | 55 | schematic | 90.8, 85.9 | 91.2, 87.0 | 91.2, 85.8 | 91.2, 84.5 |
-| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 4 | 6 | 4 | 3 |
-| Power (uW) | 350 at tt | transistors, extracted | 324.5 | | | |
-| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 73.7 | 74.4 | 72.8 | 72.6 |
-| In-band noise, kT/C and OTA1, input-referred (uVrms) | | estimate | 10.6, 33.8 | 8.8, 30.3 | 11.5, 37.4 | 13.0, 37.4 |
-| Offset before trim, 20 samples (mV) | reported | model | -3.86 to 8.03 | | | |
-| Offset after trim, 20 samples (mV) | within 0.4 | model | -0.225 to 0.199 | | | |
-| Offset drift with the 27 C codes, 1.62 to 1.98 V and -40 to 125 C, 20 samples (mV) | within 1.5 | model | -0.496 to 0.198 | | | |
-| Gain error after trim, 20 samples (%) | within 0.2 | model | -0.047 to 0.038 | | | |
-| Offset step a code, sign 1 and sign 0 (mV) | | transistors, extracted | 0.494, -0.493 | 0.568, -0.568 | 0.568, -0.574 | 0.423, -0.425 |
-| Gain step a code, sign 1 and sign 0 (%) | | transistors, extracted | 0.101, -0.098 | 0.116, -0.112 | 0.111, -0.113 | 0.085, -0.084 |
-| Untrimmed gain error of the first integrator (%) | | transistors, extracted | 0.218 | 0.113 | 0.066 | 0.117 |
-| OTA1 DC gain (dB) | | schematic | 54.1 | 56.6 | 52.4 | 49.8 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | transistors, extracted | -0.140 | -0.018 | -0.049 | 0.006 |
+| Model minus transistors on that decoded value (% of span) | within 0.5 | model and transistors | 0.140 | 0.018 | 0.049 | 0.000 |
+| Settling of the largest step (about 223 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 92.5 | 105.5 | 122.0 | 64.6 |
+| OTA1, OTA2 loop phase margin (deg) | 55 | schematic | 80.9, 81.5 | 81.1, 84.5 | 82.6, 81.0 | 80.3, 77.7 |
+| Common-mode loop phase margins (deg) | 55 | schematic | 91.9, 85.9 | 91.8, 87.0 | 92.5, 85.8 | 92.5, 84.5 |
+| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 6 | 6 | 6 | 5 |
+| Power (uW) | 350 at tt | transistors, extracted | 344.9 | | | |
+| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.2 | 78.7 |
+| Figure of merit, SNDR + 10 log10(10 kHz / power at tt) (dB) | | model and transistors | 154.6 | 155.3 | 153.8 | 153.3 |
+| In-band noise, input-referred: kT/C; OTA1 white, flicker (uVrms) | | estimate | 10.6; 6.9, 7.4 | 8.8; 5.4, 6.2 | 11.5; 7.7, 8.3 | 13.0; 8.7, 8.6 |
+| Offset before trim, 20 samples (mV) | reported | model | -2.91 to 2.56 | | | |
+| Offset after trim, 20 samples (mV) | within 0.4 | model | -0.213 to 0.246 | | | |
+| Offset drift with the 27 C codes, 1.62 to 1.98 V and -40 to 125 C, 20 samples (mV) | within 1.5 | model | -0.290 to 0.217 | | | |
+| Gain error after trim, 20 samples (%) | within 0.2 | model | -0.047 to 0.028 | | | |
+| Offset step a code, sign 1 and sign 0 (mV) | | transistors, extracted | 0.491, -0.491 | 0.565, -0.566 | 0.565, -0.565 | 0.422, -0.422 |
+| Gain step a code, sign 1 and sign 0 (%) | | transistors, extracted | 0.100, -0.097 | 0.115, -0.111 | 0.115, -0.111 | 0.086, -0.084 |
+| OTA1 loop DC gain (dB), unity-gain frequency (MHz) | | schematic | 56.3, 17.2 | 57.8, 18.6 | 53.1, 13.0 | 53.0, 16.1 |
+| Second integrator's recovery from both outputs at the supply (cycles) | 20, own row | transistors | 10 | 12 (12 to 13 over 20 samples) | 9 | 6 |
 | Decimator bench failures, reset test unknown outputs | 0, 0 | logic | 0, 0 | | | |
 | Decimator flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95, 5% derate (ns) | 0; above 0 | logic, routed | 0; 176.8, 0.78; 182.6, 0.21 | | | |
 
-The SNDR misses the specification's 78 dB at every corner, and the row stays open. The noise of OTA1's NMOS folding sinks sets it: they carry 60 uA a side at a gm/ID of 14, so OTA1's in-band noise is three times the kT/C noise, where the plan allowed 60% of its power. Larger sinks cut the flicker but not the thermal part, so a fix needs a new split of OTA1's currents and a new drawing of the first integrator. The settling stretch row is missed at ss_hot by 12.4 ns. Every other row is met.
+Every row of the specification is met at every corner. The SNDR's least margin is 0.7 dB, at ff_hot, where kT/C and OTA1 give nearly equal noise, so the 79 dB aimed at is reached at three corners and missed by 0.3 dB at ff_hot. The settling stretch row is missed at ss_hot by 2.0 ns. The power is measured at tt only, so the figure of merit uses the tt power at every corner.
 
-The untrimmed offset spreads with a sigma of 2.9 to 3.2 mV over 20 samples at each corner (offset bench, extracted first integrator), and the trim range of 31 steps covers 5.1 sigma at tt and 4.2 sigma at ff_hot, where the steps are smallest.
+The untrimmed offset spreads from -2.93 to 2.67 mV over 20 samples at each of ss_cold, ss_hot and ff_hot (offset bench, extracted first integrator), and the trim range of 31 steps (0.42 to 0.57 mV a step) covers it with ample margin at every corner.
 
 ### Records outside CI
 
-`make spectra` ran the model bench at every corner with spectra of 2^20 cycles, and `make trim-samples` ran the trim procedure over 20 mismatch samples at each corner, both on commit c64ccf6 with the extracted first integrator. The longer spectra count noise down to 22 Hz instead of 176 Hz, so they carry more of OTA1's flicker.
+`make spectra` ran the model bench at every corner with spectra of 2^20 cycles, and `make trim-samples` ran the trim procedure over 20 mismatch samples at each corner, both on commit 5210152 with the extracted first integrator. The longer spectra count noise down to 22 Hz instead of 176 Hz, so they carry more of OTA1's flicker.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| SNDR, 2^20 cycles (dB) | 78 | 79.8 | 81.0 | 79.1 | 78.6 |
-| OTA1 in-band noise from 22 Hz, white and flicker (uVrms) | | 6.9, 8.7 | 5.4, 7.3 | 7.8, 9.8 | 8.7, 10.1 |
+| SNDR, 2^20 cycles (dB) | 78 | 79.7 | 80.9 | 79.2 | 78.4 |
+| OTA1 in-band noise from 22 Hz, white and flicker (uVrms) | | 6.9, 8.7 | 5.4, 7.3 | 7.7, 9.8 | 8.7, 10.1 |
 | Samples with trimmed figures | 20 | 20 | 20 | 20 | 20 |
-| Offset after trim, 20 samples (mV) | within 0.4 | -0.219 to 0.241 | -0.242 to 0.264 | -0.206 to 0.279 | -0.201 to 0.208 |
-| Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.266 to 0.197 | -0.278 to 0.407 | -0.403 to 0.386 | -0.418 to 0.302 |
-| Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.041 | -0.035 to 0.023 | -0.056 to 0.057 | -0.019 to 0.033 |
+| Offset after trim, 20 samples (mV) | within 0.4 | -0.213 to 0.246 | -0.255 to 0.262 | -0.243 to 0.262 | -0.201 to 0.196 |
+| Offset drift with the 27 C codes, 20 samples (mV) | within 1.5 | -0.290 to 0.217 | -0.288 to 0.406 | -0.383 to 0.422 | -0.420 to 0.297 |
+| Gain error after trim, 20 samples (%) | within 0.2 | -0.047 to 0.028 | -0.042 to 0.033 | -0.054 to 0.057 | -0.021 to 0.031 |
 
 Every sample at every corner gave trimmed figures. The stability bench's operating point no longer admits the false state in which both of OTA2's outputs sat at the supply (design notes, False operating point of OTA2 under mismatch), which had cost six of the 20 samples at ss_cold on commit a8512bc.
 

@@ -84,7 +84,7 @@ OTA2 and the bias block had each parallel group of equal units written as separa
 
 ## Drawing the first integrator
 
-The first integrator is drawn by `layout/integrator1.py`. The first drawing was 264.70 by 190.97 um (50,548 um2); the drawing around the quieter OTA1 is 264.70 by 204.06 um (54,014 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
+The first integrator is drawn by `layout/integrator1.py`. The first drawing was 264.70 by 190.97 um (50,548 um2); the drawing around the quieter OTA1 is 264.70 by 204.06 um (54,016 um2). These faults were met on the way to a clean Magic and KLayout DRC and an LVS match:
 - The load row's end dummies had their source and drain shorted but their gates on vddo, so LVS kept them as devices (16 against 14 PMOS). Each dummy gate is now tied to its own diffusion.
 - Neighbouring 0.15 um fingers had poly pads of one net 0.17 um apart (poly.2). They are one poly bar now.
 - The via3 grid of the small MIM units sat 50 nm from the metal 4 edge (m4.3, met4.3). It is inset by 0.5 um.
@@ -194,7 +194,9 @@ The skewed common-mode pair held OTA1's output common mode 14 to 25 mV above vcm
 
 ### The design taken (attempt 4)
 
-Each NMOS sink unit is an 8 by 2 um device over 10.7 kohm of high-resistance poly (about 53 mV at 5 uA). The resistor divides the device's channel and flicker noise by about 3.2 and adds less than it takes away, and the unit's gate is a fifth of a 20 by 4 um unit's, so the switched gate charge stays small. The bias reference uses four of the same units, and its cascode runs at the density of OTA1's cascodes, so its drain sits at the folding nodes' voltage and the sinks copy it even where their device leaves saturation (ss_hot and ff_hot). The tail is 16 units (80 uA), the input pair 360/0.5 um (about 740 uS at tt), the loads 5 units a side, the common-mode pair 6 units, and a 0.65 pF MIM capacitor between the outputs holds the loop's unity-gain frequency near the first drawing's (17.5 MHz at tt, 13.8 MHz at ss_hot). Its noise on the schematic is 10.3 uVrms at tt (white 7.0, flicker 7.6) and 13.0 uVrms at ff_hot (white 8.8, flicker 9.6), against kT/C's 10.6 and 12.2 uVrms. With m5 the model gave 79.5 dB at tt and 78.4 dB at ff_hot (model bench on the schematic, working copy of commit 0614077), and the same model parameters give 85.3 dB with the noise off and 80.2 dB with a second noise seed, so one 2^16-point spectrum moves by about 0.7 dB with its seed. The extracted figures are in the datasheet.
+Each NMOS sink unit is an 8 by 2 um device over 10.7 kohm of high-resistance poly (about 53 mV at 5 uA). The resistor divides the device's channel and flicker noise by about 3.2 and adds less than it takes away, and the unit's gate is a fifth of a 20 by 4 um unit's, so the switched gate charge stays small. The bias reference uses four of the same units, and its cascode runs at the density of OTA1's cascodes, so its drain sits at the folding nodes' voltage and the sinks copy it even where their device leaves saturation (ss_hot and ff_hot). The tail is 16 units (80 uA), the input pair 360/0.5 um (about 740 uS at tt), the loads 5 units a side, the common-mode pair 6 units of 24/0.5 um on each side, and a 0.65 pF MIM capacitor between the outputs holds the loop's unity-gain frequency near the first drawing's (17.2 MHz at tt, 13.0 MHz at ss_hot). The sink line is decoupled by 54 pF.
+
+On the extracted first integrator OTA1 gives 10.1 uVrms in band at tt (white 6.9, flicker 7.4) and 12.2 uVrms at ff_hot (white 8.7, flicker 8.6), against kT/C's 10.6 and 13.0 uVrms, and the model's SNDR is 80.0, 80.7, 79.2 and 78.7 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152). The 2^20-cycle spectra, which count flicker from 22 Hz, give 79.7, 80.9, 79.2 and 78.4 dB (`make spectra` at commit 5210152). The power is 344.9 uW at tt. The same model parameters give about 85.3 dB with the noise off, so the loop's own quantization noise is about 10 uVrms, and one 2^16-point spectrum moves by about 0.7 dB with its noise seed (two seeds of the m5 parameters at tt gave 79.5 and 80.2 dB). At ff_hot the three parts are close in power, so a further dB needs less kT/C as well as a quieter OTA1. The kit models no flicker noise for the high-resistance poly, so the resistors count with their thermal noise only.
 
 ## Planted fault of the gain trim
 
