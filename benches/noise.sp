@@ -26,20 +26,8 @@ xbias vdd 0 ibias vbp1 vbpc1 vbnc1 vbn1 vbn2 vbp2 bias
 vnoise s1p s1pn dc 0 ac 1
 xota1 vdd 0 s1pn s1n o1p o1n s1c vcm one 0 vbp1 vbpc1 vbnc1 vbn1 ota1
 
-* OTA1's wiring inside the drawn first integrator, from its extraction; the folding nodes'
-* coupling to the tail is taken to ground, and Ci1's own wiring is left to Ci1
-cwf1 xota1.foldn 0 122f
-cwf2 xota1.foldp 0 122f
-cwt xota1.tail 0 237f
-cwv xota1.vddo 0 142f
-cwl1 xota1.topn 0 21f
-cwl2 xota1.topp 0 21f
-cwd1 xota1.degn 0 80f
-cwd2 xota1.degp 0 80f
-cwc xota1.cmtail 0 70f
-cwo1 o1p 0 138f
-cwo2 o1n 0 138f
-cwoo o1p o1n 64f
+* OTA1's wiring inside the drawn first integrator
+.include ota1_wiring.spice
 vs1prbp x1p o1p 0
 vs1prbn x1n o1n 0
 xs1cmfb x1p x1n s1c vcmo vcm one 0 0 cmfb

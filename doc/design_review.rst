@@ -318,7 +318,7 @@ A reviewer who had no part in them worked cases through the real-number model, t
 Review of the quiet first integrator
 ------------------------------------
 
-The review of the landing at commit b133cc0 read the converting modulator as a designer would, on a clean clone with an empty HOME, and found the two cases below (rows 35 and 36). The plan's reviewers then listed what a quieter OTA1 must respect (rows 37 to 42, rows 21 to 26 of the plan's review). A reviewer who had no part in the redesign read commits c12919f and c64ccf6, ran three short stability and noise runs and found rows 43 to 52, and found the replica bias, the cascode headroom, the resistors' matching and the noise referral sound. Row 53 was met while answering them.
+The review of the landing at commit b133cc0 read the converting modulator as a designer would, on a clean clone with an empty HOME, and found the two cases below (rows 35 and 36). The plan's reviewers then listed what a quieter OTA1 must respect (rows 37 to 42, rows 21 to 26 of the plan's review). A reviewer who had no part in the redesign read commits c12919f and c64ccf6, ran three short stability and noise runs and found rows 43 to 52, and found the replica bias, the cascode headroom, the resistors' matching and the noise referral sound. Rows 53 and 54 were met while answering them.
 
 .. list-table::
    :header-rows: 1
@@ -444,3 +444,9 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - The bench starts x2 at -0.2 V, and a row of the project's own holds the measured step above 200 mV.
      - ``settle`` at every corner, rows ``settle`` and ``settle_step``.
      - The largest step settles in 92.5, 105.5, 122.0 and 64.6 ns at tt, ss_cold, ss_hot and ff_hot, with steps of 222.0 to 224.8 mV (CI run of commit 5210152).
+   * - 54
+     - Run at the other corners with 20 mismatch samples each, the recovery bench finds no recovery within 20 cycles in 1 sample at tt, 7 at ss_hot and 3 at ff_hot. In every one of them the summing nodes are back at vcm and OTA2's output common mode has settled 25 to 35 mV below vcmo, so the circuit has left the false state but OTA2's common-mode accuracy under mismatch is wider than the row's 25 mV window.
+     - moderate
+     - None here. The row is held at ss_cold, where the false state was met, and OTA2's common-mode accuracy belongs to the second integrator, which the next work draws.
+     - ``signoff sim signoff/fluxsd.toml recovery --corner tt,ss_cold,ss_hot,ff_hot`` with the rows' 20 samples (working copy of commit 11f812c).
+     - Open. At ss_cold all 20 samples recover in 12 to 13 cycles.

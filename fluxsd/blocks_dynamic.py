@@ -87,9 +87,7 @@ def dc_gains(setting):
     run_deck(setting, "dc_gains", BENCHES / "stability.sp", lines)
     check_outputs(setting, "dc_gains")
     first = first_row(setting.folder / "stability.txt")
-    if "s2_hold" not in first:
-        raise MeasureError("the stability bench wrote no s2_hold column")
-    post.check_hold(first["s2_hold"])
+    post.check_hold(first.get("s2_hold", math.nan))
     gains = {}
     for loop in ("ota1", "ota2"):
         value = abs(complex(first[f"re_{loop}"], first[f"im_{loop}"]))

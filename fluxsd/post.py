@@ -68,7 +68,9 @@ HOLD_LIMIT = 1e-9
 
 def check_hold(current):
     """Refuse an operating point that the bench's pull-down comparator holds."""
-    if not math.isfinite(current) or current > HOLD_LIMIT:
+    if not math.isfinite(current):
+        raise MeasureError("the stability bench wrote no pull-down current for OTA2's outputs")
+    if current > HOLD_LIMIT:
         raise MeasureError(f"the bench's pull-down takes {current * 1e9:.3g} nA from OTA2's outputs at the "
                            f"operating point, so OTA2's output common mode is held, not its own")
 

@@ -210,4 +210,4 @@ The model and conversion benches build their ngspice decks from the project's ow
 
 The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths hold each of OTA2's summing nodes at its output less 0.25 V. High outputs therefore carried the summing nodes past about 0.52 V, where OTA2's input pair is off, which left a second DC solution with both outputs at the supply. In 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) gmin stepping landed there, OTA2's loop gain read about -240 dB and the trim procedure stopped. The model and conversion benches check that both OTAs' outputs sit between 0.3 and 0.7 V at that operating point and stop with an error otherwise, so such a sample fails by name. A `.nodeset` cannot help, because every run falls back to gmin stepping, and a passive DC path to vcm on the summing nodes moved OTA2's DC gain by about 0.5 dB at ss_hot and ff_hot. The bench now has a small comparator of kit devices that pulls OTA2's outputs to ground once the sense node's DC level passes 0.4 V, joined through 1e13 H chokes so that it acts at DC only. Every stability figure at the four corners is unchanged, and 40 of 40 samples at ss_cold (two seeds) land in the true state (scratch runs on the working copy of commit 0614077).
 
-The circuit itself leaves that state. The recovery bench starts the second integrator with its summing nodes at 1.5 V and its outputs at 1.6 V, the first integrator's outputs held at vcmo, and counts the cycles until both common modes are within 25 mV of vcmo and vcm at the end of phase 1: 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and at most 13 over 20 mismatch samples at ss_cold. OTA2's settled output common mode spreads from 0.476 to 0.526 V over those samples, so one sample (7) is counted only because it passes 24.8 mV on its way to 25.8 mV. A sample with a little more common-mode offset would never count as recovered although it has recovered, so the 25 mV window on OTA2's output common mode has almost no margin under mismatch.
+The circuit itself leaves that state. The recovery bench starts the second integrator with its summing nodes at 1.5 V and its outputs at 1.6 V, the first integrator's outputs held at vcmo, and counts the cycles until both common modes are within 25 mV of vcmo and vcm at the end of phase 1: 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and at most 13 over 20 mismatch samples at ss_cold. OTA2's settled output common mode spreads from 0.476 to 0.526 V over those samples, so one sample (7) is counted only because it passes 24.8 mV on its way to 25.8 mV. A sample with a little more common-mode offset would never count as recovered although it has recovered, so the 25 mV window on OTA2's output common mode has almost no margin under mismatch. At tt, ss_hot and ff_hot, which the row does not sample, 11 of 60 mismatch samples settle 25 to 35 mV below vcmo and are never counted (recovery bench with 20 samples a corner, working copy of commit 11f812c).
