@@ -74,7 +74,7 @@ The block benches were also run once, outside CI, at five crossings of the speci
 
 A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands. One such run alone, with the machine otherwise idle, took 82.3 s of analysis (84.8 s of wall time and 85.0 s of user CPU); a later machine can be scaled by that figure as well, because the eight-at-once figure depends on how many real cores a machine has.
 
-The CI run of commit 5210152 took 1061 s of wall time and 4020 s of CPU (3939 s user and 81 s system, from `/usr/bin/time` around `.ci/run`), 67.0 CPU-minutes, inside the budget. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. The times below are ngspice's analysis times from the run folders of that CI run.
+The CI run of commit 5210152 took 1061 s of wall time and 4020 s of CPU (3939 s user and 81 s system, from `/usr/bin/time` around `.ci/run`), 67.0 CPU-minutes, inside the budget. The CI run of commit a1d743e, after the second integrator's fixture and OTA1's wiring estimates were shared between benches, printed the same figures and took 1010 s of wall time and 3814 s of CPU (63.6 CPU-minutes). signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. The times below are ngspice's analysis times from the run folders of that CI run.
 
 | Bench | Runs | Time (s) | Mean a run (s) |
 |---|---|---|---|
