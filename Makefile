@@ -8,7 +8,8 @@ BENCHES := convert settle stability startup recovery edges offset trim model dec
 BLOCK_BENCHES := decision int2_block
 GDS := build/gds/integrator1.gds
 
-.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) $(BLOCK_BENCHES) review trim-codes spectra trim-samples plots
+.PHONY: setup test signoff gds picture tables crossings accuracy $(BENCHES) $(BLOCK_BENCHES) review trim-codes spectra trim-samples plots \
+    poly-flicker
 
 setup: build/.setup
 
@@ -100,3 +101,9 @@ trim-samples: setup $(GDS)
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) scripts/plots.py
+
+# OTA1's noise and the model's SNDR with flicker noise on the degeneration poly, over the
+# literature's range of the Hooge parameter and at 100 times its top; the design notes give
+# the results under "Flicker noise of the degeneration poly"
+poly-flicker: setup $(GDS)
+	$(PYTHON) scripts/poly_flicker.py --corner tt,ff_hot --kf x100=4.91e-20

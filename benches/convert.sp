@@ -19,11 +19,11 @@ fluxsd conversion of a DC input
 .options klu
 
 .control
-save v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n)
+save v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 tran $&sim_step $&sim_stop 0 $&sim_max
 set wr_singlescale
 set wr_vecnames
-wrdata convert.txt v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n)
+wrdata convert.txt v(clk) v(vdd) v(bit) i(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 rusage time
 .endc
 .end

@@ -1,8 +1,9 @@
 * Clock and bit edge order
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/clockgen.spice
 .include ../spice/quantizer.spice
+.include clock_load.spice
 .param vdd=1.8
 .param period=390.625n
 
@@ -30,34 +31,10 @@ cx2p x2p 0 1p
 cx2n x2n 0 1p
 
 xclock vddclock 0 clk bit bitb ready p1 p1b p1d p1db p2 p2b p2d p2db lat fbp fbn d2p d2n clockgen
-xquant vddquant 0 x2p x2n vcmo vcm p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready quantizer
+xquant vddquant 0 x2p x2n vcmo vcm clk p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready quantizer
 
-* phase loads, switch gates
-xl1 vcm p1 vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl2 vcm p1d vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl3 vcm p2 vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl4 vcm p2d vcm 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xl7 vcm fbp vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xl8 vcm fbn vcm 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xl9 vcm d2p vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xl10 vcm d2n vcm 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* OTA1's header and footer, and their gate-charge dummies with the lines' bias taken
-* as vss (PMOS) and vcmo (NMOS), on the delayed phase 1 and its complement
-xl5 vdd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=10.2 pd=72 ps=84
-xl6 0 p1db 0 0 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=48 ps=60
-xl11 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.4 as=5.8 pd=38 ps=48
-xl12 p1d 0 p1d p1d sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xl13 p1db vcmo p1db 0 sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-
-* wire estimates
-cw1 p1 0 100f
-cw2 p1d 0 100f
-cw3 p2 0 100f
-cw4 p2d 0 100f
-cw5 p1db 0 100f
-cw7 p2db 0 20f
-cw6 bit 0 20f
+* phase loads
+xload vdd 0 vcm vcmo p1 p1d p1db p2 p2d p2db fbp fbn d2p d2n bit clock_load
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 Second integrator block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/cmfb.spice
 .include ../spice/ota2.spice
 .include ../spice/integrator2.spice

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import blocks, blocks_dynamic, blocks_offset, decode, model, post
+from . import blocks, blocks_dynamic, blocks_offset, decode, loop, model, post, waves
 from .waves import MeasureError
 
 figure = blocks.figure
@@ -38,12 +38,26 @@ def dc_model(setting):
                      "active1": 1.9e-7, "comp_offset": 0.0, "noise": 0.0, "seed": 1}
 
 
+def loop_check(setting, values):
+    """Bit timing and both integrators' equations in the transistor run."""
+    text = setting.parameters.get("vin_diff", TARGET * blocks_offset.FULL_SCALE)
+    try:
+        u = float(text)
+    except ValueError:
+        raise MeasureError(f"vin_diff {text!r} is not a number") from None
+    result = loop.check(waves.read(setting.folder / "convert.txt"), values, u, setting.vdd)
+    progress(f"loop equations checked over {len(result.r1)} cycles at {u * 1e3:g} mV in")
+    return loop.figures(result)
+
+
 def main():
     try:
         setting = blocks.Setting()
         measured = transistors(setting)
         values = dc_model(setting)
         model.write_params(setting.folder / "params.txt", values)
+        for name, value in loop_check(setting, values):
+            figure(name, value)
 
         # decode the model's bits exactly as the transistor run's
         run = model.run(values, setting.folder / "model", vin=TARGET * blocks_offset.FULL_SCALE, cycles=CYCLES)

@@ -6,7 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import decode, margin, power, settle, startup, waves
+import numpy as np
+
+from . import decode, loop, margin, power, settle, startup, waves
 from .waves import MeasureError
 
 LOOPS = ("ota1", "ota2", "cmfb1", "cmfb2")
@@ -123,6 +125,41 @@ def start(options):
     return figures
 
 
+def decisions(time, clock, bit, level, count):
+    """The bit at each rising clock edge after the first, one for each decision."""
+    rises = waves.crossings(time, clock, level, "rising")[1:]
+    if len(rises) < count:
+        raise MeasureError(f"{len(rises)} decisions in the record, expected {count}")
+    values = waves.interp(rises[:count], time, bit)
+    if np.any(np.abs(values - level) < 0.4 * level):
+        raise MeasureError("the bit is neither high nor low at a rising clock edge")
+    return values > level
+
+
+def hold(options):
+    expected = options.expect
+    if not expected or set(expected) - set("PNpn"):
+        raise MeasureError(f"--expect takes the decisions' inputs as P, N (large) and p, n (small), not {expected!r}")
+    results = []
+    for step in ("fine", "conversion"):
+        data = load(options, f"hold_{step}.txt", "time")
+        time, clock, bit = data.column("time"), data.column("v(clk)"), data.column("v(bit)")
+        level = float(np.median(waves.half_supply(data, options.vdd)))
+        count = len(waves.crossings(time, clock, level, "falling"))
+        if count > len(expected):
+            raise MeasureError(f"{count} decisions in {data.path}, but --expect gives {len(expected)}")
+        bits = decisions(time, clock, bit, level, count)
+        wrong = [index for index, (sign, value) in enumerate(zip(expected, bits)) if (sign in "Pp") != value]
+        large = sum(1 for index in wrong if expected[index] in "PN")
+        misses = loop.window_misses(time, clock, bit, level, options.window * 1e-9)
+        progress(f"{step} step: {count} decisions, {misses} bit edges outside the window, "
+                 f"wrong decisions {[index for index in wrong] or 'none'}")
+        suffix = "" if step == "fine" else "_conversion"
+        results += [(f"upsets{suffix}", misses), (f"wrong_large{suffix}", large), (f"wrong_small{suffix}", len(wrong) - large)]
+    results.append(("decisions", count))
+    return results
+
+
 def parser():
     main_parser = argparse.ArgumentParser(prog="python3 -m fluxsd.post")
     main_parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
@@ -152,6 +189,11 @@ def parser():
     command.add_argument("--tolerance", type=float, default=0.025, help="in V")
     command.add_argument("--hold", type=int, default=4, help="fewest good cycles at the end of the file")
     command.set_defaults(run=start)
+
+    command = commands.add_parser("hold", help="bit edges outside the decision window, at both steps")
+    command.add_argument("--expect", default="", help="inputs of the decisions in order: P, N large, p, n small")
+    command.add_argument("--window", type=float, default=10, help="decision window after the falling edge, ns")
+    command.set_defaults(run=hold)
     return main_parser
 
 

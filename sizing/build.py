@@ -12,8 +12,9 @@ import numpy as np
 
 from fluxsd import waves
 
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice expands $PDK_ROOT in these paths
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COMMAND = "python3 -m sizing.build"
 
 CORNERS = {

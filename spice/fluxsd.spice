@@ -22,17 +22,18 @@ xstartup vdd vss sump sumn vcm p1 p1b p2 p2b startup_cm
 xint2 vdd vss x1p x1n x2p x2n vrefp vrefn vcm vcmo p1 p1d p2 p2d d2p d2n vbn2 vbp2 integrator2
 
 * quantizer
-xquant vdd vss x2p x2n vcmo vcm p1 p1b p1d p1db p2 p2b p2d p2db lat q qb ready quantizer
+xquant vdd vss x2p x2n vcmo vcm clk p1 p1b p1d p1db p2 p2b p2d p2db lat q qb ready quantizer
 
 * bit pin driver
 xbuf q vss vss vdd vdd bit sky130_fd_sc_hd__buf_2
 
-* wire estimates
+* wire estimates, the clock strap to the quantizer included
 cw1 x1p vss 20f
 cw2 x1n vss 20f
 cw3 x2p vss 15f
 cw4 x2n vss 15f
 cw5 sump vss 10f
 cw6 sumn vss 10f
+cw7 clk vss 10f
 
 .ends fluxsd

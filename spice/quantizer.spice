@@ -19,7 +19,7 @@ xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends quantizer_nand2
 
-.subckt quantizer vdd vss x2p x2n vcmo vcm p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready
+.subckt quantizer vdd vss x2p x2n vcmo vcm clk p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready
 
 * level-shift capacitors, 100 fF, comparator side on the top plate
 xcp gp tp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
@@ -61,9 +61,16 @@ xbb outb setb vdd vss quantizer_inv wn=0.42 wp=1 nlength=1 $ high threshold, 12 
 xbc resetb reset vdd vss quantizer_inv
 xbd setb set vdd vss quantizer_inv
 
+* Pass set and reset to the SR latch only while clk is low. The window opens before lat
+* falls and shuts at the rising clock edge, at least 4 ns before p1 closes the track switches
+* and lat resets the StrongARM, so neither edge can reach the held bit. A solver step of
+* several ns across those edges otherwise flipped the StrongARM and the latch with it.
+xga clk resetb resetg vdd vss quantizer_nor2 wp=1.68 $ late input next to the output, pull-up of the 0.84 um inverter
+xgb clk setb setg vdd vss quantizer_nor2 wp=1.68 $ late input next to the output, pull-up of the 0.84 um inverter
+
 * SR latch, both outputs low while set and reset are both high
-xla reset qb q vdd vss quantizer_nor2
-xlb set q qb vdd vss quantizer_nor2
+xla resetg qb q vdd vss quantizer_nor2
+xlb setg q qb vdd vss quantizer_nor2
 
 * output buffers
 xoa q qi vdd vss quantizer_inv
@@ -72,7 +79,8 @@ xoc qb qbi vdd vss quantizer_inv
 xod qbi bitb vdd vss quantizer_inv wn=1 wp=2 $ 0.13 ns FO4 at ss_cold, 30 fF load
 
 * Report ready only once the held bit agrees with the decision, so the DAC
-* never sees the old bit together with ready.
+* never sees the old bit together with ready. Ready takes the ungated decision,
+* which lasts until lat rises, so DAC1's plates still open after p2.
 xra set bit setok vdd vss quantizer_nand2
 xrb reset bitb resetok vdd vss quantizer_nand2
 xrc setok resetok ready vdd vss quantizer_nand2

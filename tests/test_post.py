@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from fluxsd import waves
-from test_decode import first_order_bits, stream
+from test_decode import clock, first_order_bits, stream
 from test_margin import FREQUENCY, exact, two_pole
 from test_settle import integrator
 from test_startup import startup_waves
@@ -132,3 +132,90 @@ def test_missing_run_folder_fails():
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+HOLD_PATTERN = "PNNPPnnpp"
+
+
+def hold_record(folder, step, pattern=HOLD_PATTERN, flips=(), delay=3e-9, wrong=()):
+    """A hold record: each decision lands `delay` after its falling edge, and each (cycle, time)
+    in flips inverts the held bit that long after the next rising edge."""
+    time = np.arange(0, len(pattern) * PERIOD + 60e-9, 0.1e-9)
+    clk = clock(time)
+    bit = np.zeros_like(time)
+    for index, sign in enumerate(pattern):
+        high = (sign in "Pp") != (index in wrong)
+        bit[time >= PERIOD / 2 + index * PERIOD + delay] = 1.8 if high else 0.0
+    for index, after in flips:
+        start = (index + 1) * PERIOD + after
+        stop = PERIOD / 2 + (index + 1) * PERIOD + delay
+        chosen = (time >= start) & (time < stop)
+        bit[chosen] = 1.8 - bit[chosen]
+    waves.write(folder / f"hold_{step}.txt", {"time": time, "v(clk)": clk, "v(vdd)": np.full_like(time, 1.8),
+                                              "v(bit)": bit})
+
+
+def test_hold_clean(tmp_path):
+    hold_record(tmp_path, "fine")
+    hold_record(tmp_path, "conversion")
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert values == {"upsets": 0, "wrong_large": 0, "wrong_small": 0, "upsets_conversion": 0,
+                      "wrong_large_conversion": 0, "wrong_small_conversion": 0, "decisions": 9}
+
+
+def test_hold_counts_each_step_apart(tmp_path):
+    # an upset 8 ns after a rising edge, in the conversion step's record only
+    hold_record(tmp_path, "fine")
+    hold_record(tmp_path, "conversion", flips=[(2, 8e-9)])
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert values["upsets"] == 0
+    assert values["upsets_conversion"] == 1
+
+    # and the other way round, two of them
+    hold_record(tmp_path, "fine", flips=[(0, 8e-9), (5, 30e-9)])
+    hold_record(tmp_path, "conversion")
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert values["upsets"] == 2
+    assert values["upsets_conversion"] == 0
+
+
+@pytest.mark.parametrize("delay, misses", [(9e-9, 0), (12e-9, 5)])
+def test_hold_window_after_the_falling_edge(tmp_path, delay, misses):
+    # the pattern changes the bit at five of its nine decisions
+    hold_record(tmp_path, "fine", delay=delay)
+    hold_record(tmp_path, "conversion")
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert values["upsets"] == misses
+
+
+def test_hold_wrong_decisions(tmp_path):
+    hold_record(tmp_path, "fine", wrong=(1, 6))
+    hold_record(tmp_path, "conversion", wrong=(8,))
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert (values["wrong_large"], values["wrong_small"]) == (1, 1)
+    assert (values["wrong_large_conversion"], values["wrong_small_conversion"]) == (0, 1)
+
+
+def test_hold_fewer_decisions_than_the_pattern(tmp_path):
+    hold_record(tmp_path, "fine", pattern=HOLD_PATTERN[:5])
+    hold_record(tmp_path, "conversion", pattern=HOLD_PATTERN[:5])
+    values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
+    assert values["decisions"] == 5
+    assert values["wrong_large"] == 0
+
+
+@pytest.mark.parametrize("expect, message", [("", "--expect"), ("PNX", "--expect"), ("PNNP", "but --expect gives 4")])
+def test_hold_bad_pattern_fails(tmp_path, expect, message):
+    hold_record(tmp_path, "fine")
+    hold_record(tmp_path, "conversion")
+    result = post(tmp_path, "hold", "--expect", expect)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_hold_missing_step_fails(tmp_path):
+    hold_record(tmp_path, "fine")
+    result = post(tmp_path, "hold", "--expect", HOLD_PATTERN)
+    assert result.returncode != 0
+    assert "hold_conversion.txt: file not found" in result.stderr
+    assert " = " not in result.stdout

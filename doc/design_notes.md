@@ -198,6 +198,34 @@ Each NMOS sink unit is an 8 by 2 um device over 10.7 kohm of high-resistance pol
 
 On the extracted first integrator OTA1 gives 10.1 uVrms in band at tt (white 6.9, flicker 7.4) and 12.2 uVrms at ff_hot (white 8.7, flicker 8.6), against kT/C's 10.6 and 13.0 uVrms, and the model's SNDR is 80.0, 80.7, 79.2 and 78.7 dB at tt, ss_cold, ss_hot and ff_hot (CI run of commit 5210152). The 2^20-cycle spectra, which count flicker from 22 Hz, give 79.7, 80.9, 79.2 and 78.4 dB (`make spectra` at commit 5210152). The power is 344.9 uW at tt. The same model parameters give about 85.3 dB with the noise off, so the loop's own quantization noise is about 10 uVrms, and one 2^16-point spectrum moves by about 0.7 dB with its noise seed (two seeds of the m5 parameters at tt gave 79.5 and 80.2 dB). At ff_hot the three parts are close in power, so a further dB needs less kT/C as well as a quieter OTA1. The kit models no flicker noise for the high-resistance poly, so the resistors count with their thermal noise only.
 
+## Flicker noise of the degeneration poly
+
+The kit gives `sky130_fd_pr__res_high_po` no flicker noise, so OTA1's noise above counts only the thermal noise of its 30 degeneration units (0.35 by 10 um, about 10.7 kohm and 5 uA each). ngspice's resistor adds a flicker current noise of kf I^af / (W L f^ef) when its model card sets kf, and because the kit sets `scale=1u` the body's W and L enter in metres, so kf is in m2. A `.noise` deck with 5 uA through one unit gave exactly that term (7.5e-20 A2/Hz at 1 Hz for kf = 1e-20 m2), ten times the power at ten times kf and four times the power at twice the current.
+
+The range of the Hooge parameter was taken from these papers:
+
+| Hooge parameter | Source |
+|---|---|
+| 1.26e-6 | S. L. Jang, "A model of 1/f noise in polysilicon resistors", Solid-State Electronics, 1990, fitted to phosphorus-doped poly |
+| 1e-4 | "1/f noise sources", IEEE Transactions on Electron Devices, vol. 41, 1994, the mobility noise of homogeneous semiconductors, which damage to the crystal can raise by orders of magnitude |
+| 1.45e-3 | "An analytical model for 1/f noise in polycrystalline silicon thin films", 1990, low to moderately doped poly |
+
+Two more papers give no number but bear on the choice. "Low frequency noise in heavily doped polysilicon thin film resistors" (1998) found p-type poly almost an order of magnitude noisier than n-type, and its noise independent of temperature. "A physically based model for low-frequency noise of poly-silicon resistors" (R. Brederlow, W. Weber, C. Dahl, D. Schmitt-Landsiedel and R. Thewes, IEDM 1998) found such resistors much noisier than circuit simulators predicted. No value for SKY130's high-resistance poly was found, and none was measured.
+
+Hooge's relation gives S_I/I^2 = alpha / (N f), where N = W L / (q mu R_s) is the number of holes in the body, so kf = alpha q mu R_s with af = 2. The conversion uses the kit's nominal 325 ohm/sq and a hole mobility of 65 cm2/Vs, which is an assumption taken from crystalline silicon at the body's resistivity (5.9 mohm cm over the kit's 0.18 um poly) and not from a source. Grain boundaries lower the mobility, which means more holes at the same sheet resistance and less noise, so kf errs high. It also errs high at ff_hot, where the sheet resistance is 277 ohm/sq. The same kf is used at both corners, because the p-type noise did not depend on temperature, although that paper measured only from -60 to 50 C and 125 C lies beyond it. The three Hooge parameters give kf = 4.3e-25, 3.4e-23 and 4.9e-22 m2.
+
+You can repeat the runs with `make poly-flicker`. It writes a copy of OTA1's schematic under `build/poly_flicker` in which the 30 degeneration units use a copy of the kit's cell with kf on the body (the heads keep the kit's model), and runs the model bench at tt and ff_hot through a copy of the sign-off configuration that takes this schematic for OTA1. It also runs the copy without flicker as the reference and once at 100 times the top of the range. The noise bench simulates OTA1's schematic with the extracted wiring loads, as in the sections above, and the high-resistance poly of the bias block (four reference units) and of OTA2 (two units) keeps the kit's model. The table gives the model's figures with the noise estimated from `.noise` (`make poly-flicker` on the worktree of commit e0b51fb). OTA1's white noise stays at 6.86 uVrms at tt and 8.67 uVrms at ff_hot in every case.
+
+| Case | kf (m2) | Flicker, tt (uVrms) | In band, tt | SNDR, tt (dB) | Flicker, ff_hot | In band, ff_hot | SNDR, ff_hot | Loss at ff_hot (dB) |
+|---|---|---|---|---|---|---|---|---|
+| no flicker | 0 | 7.383 | 14.611 | 79.99 | 8.580 | 17.807 | 78.70 | 0 |
+| low | 4.3e-25 | 7.383 | 14.611 | 79.99 | 8.580 | 17.807 | 78.69 | 0.000 |
+| middle | 3.4e-23 | 7.385 | 14.612 | 79.81 | 8.582 | 17.808 | 78.82 | 0.000 |
+| high | 4.9e-22 | 7.409 | 14.625 | 79.26 | 8.605 | 17.819 | 78.68 | 0.006 |
+| 100 times high | 4.9e-20 | 9.637 | 15.875 | 79.37 | 10.809 | 18.986 | 77.86 | 0.557 |
+
+The loss is 10 log10 of the model's in-band noise power (kT/C, OTA1's white floor and its flicker) over that of the run without flicker. It leaves the loop's quantization noise out of the budget, so it is an upper bound. At the top of the range the poly adds 0.66 uVrms in band at ff_hot and 0.62 uVrms at tt, a loss of at most 0.006 and 0.008 dB. The bound reaches 0.3 dB only at about 52 times the top of the range at ff_hot (kf = 2.6e-20 m2) and 40 times at tt, so the degeneration poly needs no more area. Note that the model's SNDR moved by as much as 0.73 dB between runs whose noise differed by 0.01 uVrms, because a slightly different noise level gives a different realization of the same seed. That is the scatter of one spectrum given above, and the noise figures, not the SNDR, carry the comparison.
+
 ## Planted fault of the gain trim
 
 A first planted fault moved one weight-8 unit of the gain trim's sump side onto the sumn side's right plate. It lowered the model's gain step from 0.101% to 0.087% a code at tt, which is inside the 0.08% to 0.134% that code 15 needs for the 1.2% to 2.0% range, so the trim would still have worked and no row failed. A slip that matters is the sign-select pair of the sump side's bit-1 branch with its gates swapped. It halves both signed steps (0.050% and -0.049% a code at tt), below the range that the trim needs, and the model bench's step rows catch it.
