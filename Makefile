@@ -4,7 +4,7 @@ CONFIG := signoff/fluxsd.toml
 CORNER ?= tt
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
-BENCHES := convert settle stability startup recovery edges offset trim model decimator flow
+BENCHES := convert settle stability startup recovery edges hold offset trim model decimator flow
 BLOCK_BENCHES := decision int2_block
 GDS := build/gds/integrator1.gds
 
@@ -46,8 +46,8 @@ tables: setup
 CROSSINGS := ss_cold_hv,ff_hot_lv,ff_cold,ss_hot_lowrc,ff_hot_highrc
 
 crossings: setup $(GDS)
-	for bench in stability decision edges int2_block trim settle startup; do \
-	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; \
+	for bench in stability decision edges hold int2_block trim settle startup; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench; \
 	done
 
 # the conversion at the sign-off step and at half of it: end-of-phase values before the bit

@@ -6,7 +6,8 @@
 .include clock_load.spice
 .param vdd=1.8 period=390.625n
 .param hold_cycles=9 sim_max=0.1n conversion_max=10n
-.csparam hold_stop={10n + hold_cycles*period + 60n} sim_max={sim_max} conversion_max={conversion_max}
+* signoff reads a parameter's use up to the first space, so hold_stop is written without spaces
+.csparam hold_stop={10n+hold_cycles*period+60n} sim_max={sim_max} conversion_max={conversion_max}
 
 * KLU, as in the conversion
 .options klu
@@ -25,13 +26,14 @@ rclk clksrc clk 1k
 * Second integrator output for each decision, moving early in phase 1 as OTA2 integrates:
 * +0.2 V, -0.2 V, -0.2 V, +0.2 V, +0.2 V, -10 uV, -10 uV, +10 uV, +10 uV. Each bit is then
 * held through a reset toward either sign at either size, the large steps first, because
-* the mismatch samples run only those.
-vx2p x2psrc 0 pwl(0 0.6 405.625n 0.6 425.625n 0.4 796.25n 0.4
+* the mismatch samples run only those. The input starts at -0.2 V, so the first decision is a
+* change from the initial low bit.
+vx2p x2psrc 0 pwl(0 0.4 15n 0.4 35n 0.6 405.625n 0.6 425.625n 0.4 796.25n 0.4
 + 816.25n 0.4 1186.875n 0.4 1206.875n 0.6 1577.5n 0.6
 + 1597.5n 0.6 1968.125n 0.6 1988.125n 0.499995 2358.75n 0.499995
 + 2378.75n 0.499995 2749.375n 0.499995 2769.375n 0.500005 3140n 0.500005
 + 3160n 0.500005)
-vx2n x2nsrc 0 pwl(0 0.4 405.625n 0.4 425.625n 0.6 796.25n 0.6
+vx2n x2nsrc 0 pwl(0 0.6 15n 0.6 35n 0.4 405.625n 0.4 425.625n 0.6 796.25n 0.6
 + 816.25n 0.6 1186.875n 0.6 1206.875n 0.4 1577.5n 0.4
 + 1597.5n 0.4 1968.125n 0.4 1988.125n 0.500005 2358.75n 0.500005
 + 2378.75n 0.500005 2749.375n 0.500005 2769.375n 0.499995 3140n 0.499995
@@ -45,8 +47,9 @@ xclock vdd 0 clk bit bitb ready p1 p1b p1d p1db p2 p2b p2d p2db lat fbp fbn d2p 
 xquant vdd 0 x2p x2n vcmo vcm clk p1 p1b p1d p1db p2 p2b p2d p2db lat bit bitb ready quantizer
 xload vdd 0 vcm vcmo p1 p1d p1db p2 p2d p2db fbp fbn d2p d2n bit clock_load
 
-* Start with the bit low, as the conversion does.
-.ic v(xquant.q)=0 v(xquant.qb)={vdd}
+* Start with the bit low and the comparator showing the same, because the latch is open while
+* clk is low and would otherwise take the operating point's decision before the first edge.
+.ic v(xquant.q)=0 v(xquant.qb)={vdd} v(xquant.outa)={vdd} v(xquant.outb)=0
 
 .control
 set num_threads=1

@@ -450,3 +450,113 @@ The review of the landing at commit b133cc0 read the converting modulator as a d
      - None here. The row is held at ss_cold, where the false state was met, and OTA2's common-mode accuracy belongs to the second integrator, which the next work draws.
      - ``signoff sim signoff/fluxsd.toml recovery --corner tt,ss_cold,ss_hot,ff_hot`` with the rows' 20 samples (working copy of commit 11f812c).
      - Open. At ss_cold all 20 samples recover in 12 to 13 cycles.
+
+Review of the held bit and the loop's dynamics
+----------------------------------------------
+
+The landing at commit e0b51fb was read as a designer reads a transient: its 400-cycle records cycle by cycle, the quantizer's nodes through whole periods and the bit pin against its port table. That reading found rows 55 and 56 and asked for the three repairs of rows 57 to 59. A reviewer who had no part in the work order then read it against the budgets and found rows 60 to 63.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 55
+     - The quantizer's bit changed early in phase 1, 6 to 12 ns after the rising clock edge, in 178, 15, 18 and 167 of 398 cycles at tt, ss_cold, ss_hot and ff_hot. Cd2 takes the bit in phase 1, so the second integrator's step missed its equation by 100 mV in exactly those cycles, and the loop ran in long patterns of equal bits that the DC rows averaged away. The flip comes from the conversion's solver settings (trapezoidal rule, 10 ns largest step): in the step that carries p1 up, the still-latched StrongARM lands in its other state and the SR latch follows. At 0.1, 0.02 and 1 ns the same quantizer holds its bit.
+     - critical
+     - Set and reset reach the SR latch only while clk is low, a window that opens before lat falls and shuts at least 4 ns before p1 and lat rise. ``ready`` keeps the ungated decision, so DAC1's plates still open after p2.
+     - ``quantizer_hold`` and ``quantizer_hold_conversion`` at every corner and over 20 samples at tt, ``bit_window`` and ``loop_x2`` in the conversion run, and the planted fault ``quantizer_latch_enable_tied_low``.
+     - No bit edge outside the window and no equation missed at any corner, in the hold bench and in the 400-cycle runs (``signoff sim`` on the working copy of commit 71c37bb). The decision margin for 10 uV is 5.09 to 8.34 ns.
+   * - 56
+     - No row looked at the loop's dynamics. The conversion and agreement rows are averages over 256 bits and the SNDR row is the model's, so the fault of row 55 passed three landings.
+     - serious
+     - The conversion run saves both integrators and counts, cycle by cycle, the bit edges outside the window and the steps that miss the model's difference equations with the bench's own a1, c, d, leaks, offset and gain error (25 mV for x2, 20 mV for x1).
+     - Rows ``bit_window``, ``loop_x1`` and ``loop_x2`` at every corner, and ``tests/test_loop.py`` with one wrong bit placed in a synthetic record.
+     - On the records of commit e0b51fb the window count is 187, 16, 18 and 175 and the x2 count 178, 15, 18 and 167 at tt, ss_cold, ss_hot and ff_hot, x1 0. On commit 71c37bb every count is 0, with residuals of at most 0.54 mV.
+   * - 57
+     - The crossings dated from the first drawing of OTA1 and were not run again after its redesign.
+     - minor
+     - ``make crossings`` on the current design, with the hold bench added.
+     - The design notes' crossing tables.
+     - Every row held at every crossing on commit e0b51fb and on the mended quantizer. One 10 uV decision of two stays wrong at the ff crossings, as before, and at the conversion's step one 10 uV decision came 11.6 ns after the falling edge at ss_hot_lowrc, which is listed in the design notes (the solver's, not the circuit's).
+   * - 58
+     - The kit gives the high-resistance poly under OTA1's sinks no flicker noise.
+     - minor
+     - A sensitivity run with ngspice's resistor kf and af over the range of Hooge's parameter that the literature gives for polysilicon (``make poly-flicker``).
+     - The design notes, section Flicker noise of the degeneration poly.
+     - At the top of the range the poly adds 0.66 uVrms in band at ff_hot, at most 0.006 dB of SNDR (model, noise estimated). The bound reaches 0.3 dB only at about 52 times the top of the range, so the resistors keep their area.
+   * - 59
+     - Three decks and the sizing script named the kit's install folder instead of ``$PDK_ROOT``.
+     - minor
+     - ``$PDK_ROOT`` in every deck and script.
+     - ``tests/test_kit_paths.py``, which looks for the folder that ``$PDK_ROOT`` names in every source.
+     - The test passes, and fails on the tree of commit e0b51fb.
+   * - 60
+     - A transistor sine record short enough to run cannot be read by the project's SNDR code, and one long enough to compare within 3 dB needs about 2^15 cycles, some 10 CPU-hours a corner.
+     - serious
+     - No sine record. The loop's difference equations are checked in the existing 400-cycle run instead (row 56).
+     - As row 56.
+     - As row 56.
+   * - 61
+     - A statistic of the bit pattern or of the excursions can fail a correct loop and pass a wrong one, because a correct loop takes different patterns from different start states.
+     - serious
+     - The rows count cycles against the equations, 0 allowed, and use no statistic of the pattern.
+     - As row 56.
+     - As row 56.
+   * - 62
+     - A hold bench whose input moves after lat has risen need not meet the modulator's case, in which the track switches close about 1 ns before lat rises. A latch enable on p2 would hold the old bit until about 10 ns after the falling edge at ss_cold.
+     - serious
+     - The hold bench drives the quantizer from the real clock generator at its real loads, moves the input early in phase 1 and holds both states toward both signs at 0.2 V and 10 uV. The enable is the clock itself, which opens before lat falls.
+     - The hold bench at every corner, first on commit e0b51fb's quantizer.
+     - On commit e0b51fb's quantizer it counts 10, 7, 0 and 1 upsets at tt, ss_cold, ss_hot and ff_hot at the conversion's settings and none at 0.1 or 0.02 ns, which is how the solver was found to be the trigger. The mended quantizer counts none at either step.
+   * - 63
+     - At the decision bench's 0.02 ns step a hold bench of about 16 decisions costs 5 to 6 minutes a run, and its mismatch samples and faults would add over 200 CPU-minutes to CI.
+     - serious against the budget
+     - A 0.1 ns step, shown to count the same upsets as 0.02 ns at tt and ff_hot, nine decisions, and only the four 0.2 V transitions in the mismatch samples.
+     - ``/usr/bin/time`` on one run at tt.
+     - 33 s of CPU a run with both steps (the machine otherwise loaded with four simulations).
+
+Review of the mended quantizer
+------------------------------
+
+A reviewer who had no part in the quantizer's change read commit 71c37bb and ran the decision, hold and start-up benches, probe decks with the quantizer's inner nodes at 0.1 ns, and the hold bench on the first quantizer and on the planted fault. It found the gate's timing sound at every corner and crossing (the gate shuts 4.77 ns before p1 rises at ff_cold and opens 0.9 to 1.6 ns before lat falls, and still 4.73 ns ahead of p1 with 20 ns clock edges), the gate's cost to the decision margin about 0.1 ns (5.87 against 6.00 ns for 10 uV at ss_cold), DAC1's plates opening after p2 and before Cd2's gate rises, start-up at ss_cold unchanged (6 and 14 cycles), a clock stopped high recovering at the next falling edge, and the residual definition true to the phase table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 18 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - 64
+     - Neither mismatch row of the hold bench could run. The deck's stop time used ``hold_cycles`` in an expression with spaces, which signoff reads only up to the first space, so it refused the ``at`` parameter, and a bench that prints only counts gives 20 equal samples, which signoff refuses as showing no mismatch.
+     - serious
+     - The expression is written without spaces, and the bench prints the latest decision after a falling edge at each step as an analog figure beside the counts.
+     - ``quantizer_hold_mismatch`` and ``quantizer_hold_conversion_mismatch``.
+     - Met over two samples at tt (0 changes, latest decision 2.18 to 2.22 ns) with ``signoff sim ... hold --samples 2``; the 20 samples run in CI.
+   * - 65
+     - The documents did not yet cover the gate, the hold bench, the loop rows or the evidence that the first quantizer's flip is the solver's.
+     - minor
+     - The design notes (sections Latch upsets in the conversion run, Quantizer hold bench, Loop equations in the conversion run), the README and rows 55 to 63 above.
+     - Reading.
+     - Written.
+   * - 66
+     - At the conversion's step the 10 uV decisions land 8.9 to 9.3 ns after the falling edge, so under 1 ns of extra delay, such as the quantizer's planned extraction, would count as upsets although the bit holds.
+     - minor
+     - The conversion-step row counts only changes of the held bit, between a rising clock edge and the next falling edge. The 10 ns window stays on the 0.1 ns row and on the conversion's own ``bit_window`` row, and the late decisions are printed apart.
+     - ``quantizer_hold_conversion`` and ``tests/test_post.py``, where a 12 ns decision counts in the window but not as a change of the held bit.
+     - 0 changes at every corner and crossing; at ss_hot_lowrc one late decision (11.6 ns) is printed and listed.
+   * - 67
+     - The bench's first decision was no change from the initial low bit at ss_cold and ff_hot, because the latch is open while clk is low and took the operating point's +0.2 V decision before the first edge.
+     - minor
+     - The input starts at -0.2 V and moves to +0.2 V in the first phase 1.
+     - The hold bench.
+     - Every run's first bit edge is the first decision.

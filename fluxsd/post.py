@@ -136,6 +136,22 @@ def decisions(time, clock, bit, level, count):
     return values > level
 
 
+def bit_edges(time, clock, bit, level):
+    """Bit edges after the first clock edge, each with the latest falling clock edge before it (or nan)."""
+    rises = waves.crossings(time, clock, level, "rising")
+    falls = waves.crossings(time, clock, level, "falling")
+    if not len(rises) or not len(falls):
+        raise MeasureError("the clock does not both rise and fall through half the supply")
+    changes = np.sort(np.concatenate([waves.crossings(time, bit, level, "rising"),
+                                      waves.crossings(time, bit, level, "falling")]))
+    changes = changes[changes >= min(rises[0], falls[0])]
+    latest_fall = np.searchsorted(falls, changes, side="right") - 1
+    latest_rise = np.searchsorted(rises, changes, side="right") - 1
+    fall_time = np.where(latest_fall >= 0, falls[np.maximum(latest_fall, 0)], -np.inf)
+    rise_time = np.where(latest_rise >= 0, rises[np.maximum(latest_rise, 0)], -np.inf)
+    return changes, fall_time, rise_time
+
+
 def hold(options):
     expected = options.expect
     if not expected or set(expected) - set("PNpn"):
@@ -151,11 +167,27 @@ def hold(options):
         bits = decisions(time, clock, bit, level, count)
         wrong = [index for index, (sign, value) in enumerate(zip(expected, bits)) if (sign in "Pp") != value]
         large = sum(1 for index in wrong if expected[index] in "PN")
-        misses = loop.window_misses(time, clock, bit, level, options.window * 1e-9)
-        progress(f"{step} step: {count} decisions, {misses} bit edges outside the window, "
-                 f"wrong decisions {[index for index in wrong] or 'none'}")
+
+        # edges in phase 1 change a held bit; edges late in phase 2 are slow decisions
+        changes, fall_time, rise_time = bit_edges(time, clock, bit, level)
+        held = int(np.count_nonzero(rise_time > fall_time))
+        delay = changes - fall_time
+        window = loop.window_misses(time, clock, bit, level, options.window * 1e-9)
+        decided = delay[fall_time > rise_time]
+        if not len(decided):
+            raise MeasureError(f"{data.path}: the bit never changes after a falling clock edge")
+        progress(f"{step} step: {count} decisions, {held} bit edges in phase 1, {window} outside the "
+                 f"{options.window:g} ns window, wrong decisions {wrong or 'none'}")
+
+        # The conversion's step leaves a 10 uV decision slow, which is the solver's, so its row
+        # counts changes of the held bit only.
+        if step == "fine":
+            results.append(("upsets", window))
+        else:
+            results += [("upsets_conversion", held), ("window_misses_conversion", window)]
         suffix = "" if step == "fine" else "_conversion"
-        results += [(f"upsets{suffix}", misses), (f"wrong_large{suffix}", large), (f"wrong_small{suffix}", len(wrong) - large)]
+        results += [(f"decision_ns{suffix}", float(decided.max()) * 1e9), (f"wrong_large{suffix}", large),
+                    (f"wrong_small{suffix}", len(wrong) - large)]
     results.append(("decisions", count))
     return results
 

@@ -159,8 +159,10 @@ def test_hold_clean(tmp_path):
     hold_record(tmp_path, "fine")
     hold_record(tmp_path, "conversion")
     values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
-    assert values == {"upsets": 0, "wrong_large": 0, "wrong_small": 0, "upsets_conversion": 0,
-                      "wrong_large_conversion": 0, "wrong_small_conversion": 0, "decisions": 9}
+    # decisions land 3 ns after the falling edge starts, 2.5 ns after its half-supply point
+    assert values == pytest.approx({"upsets": 0, "decision_ns": 2.5, "wrong_large": 0, "wrong_small": 0,
+                                    "upsets_conversion": 0, "window_misses_conversion": 0, "decision_ns_conversion": 2.5,
+                                    "wrong_large_conversion": 0, "wrong_small_conversion": 0, "decisions": 9}, abs=0.1)
 
 
 def test_hold_counts_each_step_apart(tmp_path):
@@ -183,9 +185,14 @@ def test_hold_counts_each_step_apart(tmp_path):
 def test_hold_window_after_the_falling_edge(tmp_path, delay, misses):
     # the pattern changes the bit at five of its nine decisions
     hold_record(tmp_path, "fine", delay=delay)
-    hold_record(tmp_path, "conversion")
+    hold_record(tmp_path, "conversion", delay=delay)
     values = figures(post(tmp_path, "hold", "--expect", HOLD_PATTERN))
     assert values["upsets"] == misses
+    assert values["decision_ns"] == pytest.approx(delay * 1e9 - 0.5, abs=0.1)
+
+    # late decisions at the conversion's step are no change of the held bit
+    assert values["upsets_conversion"] == 0
+    assert values["window_misses_conversion"] == misses
 
 
 def test_hold_wrong_decisions(tmp_path):

@@ -128,6 +128,30 @@ The non-overlap gap missed its 4 ns at ff_cold (3.33 ns), because the long-chann
 
 The first integrator's settling and the start-up bench were not run at the crossings.
 
+### Crossings of the current design
+
+`make crossings` was run again after OTA1's redesign, once on commit e0b51fb and once on the mended quantizer (working copy of commit 71c37bb, with the hold bench added), every block bench at every crossing, the first integrator extracted in the settle and start-up benches. Both runs agree in every figure that the quantizer does not touch. The table gives the second run.
+
+| Bench | Figure | ss_cold_hv | ff_hot_lv | ff_cold | ss_hot_lowrc | ff_hot_highrc | Limit | Result |
+|---|---|---|---|---|---|---|---|---|
+| stability | OTA1, OTA2 phase margin (deg) | 80.3, 85.2 | 80.8, 77.4 | 78.5, 74.0 | 80.9, 76.4 | 82.1, 82.8 | at least 55 | met |
+| stability | common-mode loop phase margins (deg) | 91.6, 87.3 | 92.7, 84.3 | 91.7, 83.1 | 92.4, 83.9 | 92.8, 86.6 | at least 55 | met |
+| stability | OTA1 loop DC gain (dB) | 57.3 | 52.3 | 57.6 | 55.3 | 50.5 | no row | |
+| decision | ready before p2d, 10 uV and 1 mV (ns) | 4.04, 4.32 | 7.13, 7.10 | 3.73, 3.67 | 8.34, 8.61 | 5.05, 4.99 | above 0 | met |
+| decision | wrong bits of 2, 10 uV, 0.02 ns step | 0 | 1 | 1 | 0 | 1 | 0 | missed at ff corners, as before |
+| edges | gap, both ways (ns) | 5.30, 5.26 | 7.95, 7.89 | 4.32, 4.30 | 9.97, 9.87 | 5.65, 5.60 | at least 4 | met |
+| hold | bit edges outside the window, 0.1 ns | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| hold | bit edges outside the window, conversion's settings | 0 | 0 | 0 | 1 | 0 | no row | a late 10 uV decision at ss_hot_lowrc, listed |
+| hold | changes of the held bit, conversion's settings | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| int2_block | c, d | 0.4997, 0.1000 | 0.4996, 0.1001 | 0.4998, 0.1000 | 0.4995, 0.1001 | 0.4996, 0.0999 | 1/2, 1/10 | as planned |
+| int2_block | settling to 1%, slower step (ns) | 73.7 | 75.3 | 55.8 | 73.3 | 101.1 | 130 | met |
+| trim | offset at +31 (mV), gain at +15 (%) | 18.22, 1.74 | 13.81, 1.33 | 13.81, 1.39 | 13.81, 1.31 | 18.22, 1.79 | 12 to 20, 1.2 to 2.0 | met |
+| trim | step ratio at +31, common-mode charge (fC) | 1.048, 0.07 | 1.070, 0.04 | 1.068, 0.04 | 1.086, 0.04 | 1.041, 0.08 | 0.9 to 1.1, within 2 | met |
+| settle | largest step to 0.1% (ns) | 99.8 | 90.1 | 59.8 | 97.9 | 104.6 | 150 (120 stretch) | met |
+| startup | output, summing-node common modes ready (cycles) | 8, 16 | 5, 15 | 6, 15 | 5, 14 | 11, 15 | 20 | met |
+
+At ss_hot_lowrc a 10 uV decision of the hold bench resolved 11.6 ns after the falling edge at the conversion's 10 ns step. The first form of the bench counted it as a miss of the hold row, which led to that row counting only changes of the held bit (section Quantizer hold bench, rerun with the bench as it stands: 0 changes, 1 late decision). At the 0.1 ns step the same decision comes 3.8 ns after the edge and the decision bench gives 2.3 ns for 10 uV, so the late bit is the solver's hold on the StrongARM's balance point, as in the section on latch upsets, and no circuit change follows from it. It is listed here because the conversion's own bit-window row would count such a decision. An input that close to the threshold did not occur in the 400-cycle runs at the four sign-off corners.
+
 ## Untrimmed offset and OTA1's swing under mismatch
 
 The offset bench runs the first integrator open loop, with its real neighbours and a driven bit, and fits the steps of x1 over two cycles against the bit. The run lasts three cycles and fits cycles 1 and 2, because the first active phase after the operating point is not a normal one (its fit was 2.5 mV off on two mismatch samples at tt), while cycles 1 and 2 gave the offsets of cycles 2 and 3 within 0.026 mV. Fitting four cycles instead moved the offset of each of three mismatch samples at tt by at most 0.1 mV and the cascode margin at ss_hot by 0.2 mV. Starting x1 at +50 mV, so that the alternating bit swings it about zero, makes the leak of Ci1 through OTA1's finite gain average out. A first version of the fit took the DAC level as half of vrefp - vrefn and reported a factor of 2, which a +5 mV input caught. With 20 mismatch samples on the schematic the offset spread with a sigma of 3.0 to 3.3 mV and a worst sample of -6.1 mV (ss_hot), so three sigma sits at the plan's 10 mV budget. The corners move each sample by well under 1 mV. OTA1's output common mode spreads by plus or minus 32 mV under mismatch, so at ss_hot with 0.7 of full scale the lowest settled output came to 0.378 V in the worst sample, against the 0.377 V that the plan sized the cascodes for, and the cascodes kept at least 87 mV above their saturation voltage. During the few nanoseconds of the DAC kick one output falls to 0.25 to 0.29 V and its cascode loses saturation, which the bench reports as `ota1_transient_low_v` and does not hold to a row. These figures come from the schematic, on a copy of the spice files of commit a2a183c and a first version of the deck that fitted eight cycles; the sign-off run holds the same rows on the extracted first integrator.
@@ -239,3 +263,49 @@ The model and conversion benches build their ngspice decks from the project's ow
 The stability bench closes both OTAs' loops at DC through large resistors for its operating point, and those paths hold each of OTA2's summing nodes at its output less 0.25 V. High outputs therefore carried the summing nodes past about 0.52 V, where OTA2's input pair is off, which left a second DC solution with both outputs at the supply. In 6 of the 20 mismatch samples at ss_cold of `make trim-samples` (commit a8512bc) gmin stepping landed there, OTA2's loop gain read about -240 dB and the trim procedure stopped. The model and conversion benches check that both OTAs' outputs sit between 0.3 and 0.7 V at that operating point and stop with an error otherwise, so such a sample fails by name. A `.nodeset` cannot help, because every run falls back to gmin stepping, and a passive DC path to vcm on the summing nodes moved OTA2's DC gain by about 0.5 dB at ss_hot and ff_hot. The bench now has a small comparator of kit devices that pulls OTA2's outputs to ground once the sense node's DC level passes 0.4 V, joined through 1e13 H chokes so that it acts at DC only. Every stability figure at the four corners is unchanged, and 40 of 40 samples at ss_cold (two seeds) land in the true state (scratch runs on the working copy of commit 0614077).
 
 The circuit itself leaves that state. The recovery bench starts the second integrator with its summing nodes at 1.5 V and its outputs at 1.6 V, the first integrator's outputs held at vcmo, and counts the cycles until both common modes are within 25 mV of vcmo and vcm at the end of phase 1: 10, 12, 9 and 6 cycles at tt, ss_cold, ss_hot and ff_hot, and at most 13 over 20 mismatch samples at ss_cold. OTA2's settled output common mode spreads from 0.476 to 0.526 V over those samples, so one sample (7) is counted only because it passes 24.8 mV on its way to 25.8 mV. A sample with a little more common-mode offset would never count as recovered although it has recovered, so the 25 mV window on OTA2's output common mode has almost no margin under mismatch. At tt, ss_hot and ff_hot, which the row does not sample, 11 of 60 mismatch samples settle 25 to 35 mV below vcmo and are never counted (recovery bench with 20 samples a corner, working copy of commit 11f812c).
+
+## Latch upsets in the conversion run
+
+The 400-cycle conversion records of commit e0b51fb, read cycle by cycle, showed the quantizer's bit changing early in phase 1, about 6 to 12 ns after the rising clock edge, in 178 of 398 checked cycles at tt, 15 at ss_cold, 18 at ss_hot and 167 at ff_hot. Each such change gave the second integrator's DAC (Cd2, which takes the bit in phase 1) the wrong sign, so x2 missed its difference equation by 100 mV in exactly those cycles, while the first integrator followed its own equation in every cycle (next section). The loop then ran in long patterns of equal bits, and the DC rows still passed because a sinc2 over 256 bits averages them away.
+
+A 15-cycle copy of the conversion deck at tt with the quantizer's nodes saved showed where it happened. In the solver step that carried p1 from 0 to 1.59 V (6.2 to 7.0 ns after the clock edge), the StrongARM, still evaluating and latched, jumped to its other state (the low output at 1.48 V with lat still low), and the SR latch took it through its set and reset inputs. lat then rose about 1 ns later with the lat node and the outputs ringing by about 0.1 V from step to step, the trapezoidal rule's mark of a step much longer than the nodes' own time constants. The same quantizer does not flip when the solver is made to resolve those edges:
+
+| Run of commit e0b51fb's quantizer, tt | Largest step | Bit edges outside the window |
+|---|---|---|
+| 15-cycle conversion, trapezoidal rule | 10 ns | 12 |
+| the same at 1 ns | 1 ns | 0 (one at the start from the initial condition) |
+| the same with Gear's rule | 10 ns | 1 |
+| hold bench, 9 decisions | 0.1 ns and 0.02 ns | 0 at every corner |
+| hold bench at the conversion's settings | 10 ns | 10 (tt), 7 (ss_cold), 0 (ss_hot), 1 (ff_hot) |
+
+So the flip is the solver's, not the circuit's: a step of several ns across the p1 and lat edges lets Newton's method settle the latched StrongARM in its other stable state. But the rows judge the conversion run, so its loop was not the model's loop. Three remedies were compared. A 1 ns largest step took 1.8 times the analysis time of the 15-cycle run (both runs sharing the machine), which would add about 25 CPU-minutes to every CI run and still leave the held bit at the mercy of the next solver setting. Gear's rule at 10 ns took 1.6 times as long and still left one flip in 15 cycles. The taken fix is in the circuit: set and reset reach the SR latch only while clk is low. The window opens at the falling clock edge, before lat falls, and shuts at the rising edge, at least 4 ns before p1 closes the track switches and lat resets the StrongARM, so nothing that the comparator does in phase 1 reaches the held bit, whether the solver or a real reset spike makes it. Two NOR gates with the clock pin take the place of the inverters in front of the latch, with their pull-up sized as the inverters', and `ready` keeps the ungated decision, which lasts until lat rises, so that DAC1's plates still open after p2 at the end of phase 2. The decision bench's margin before p2d rises is 5.41, 5.87, 8.34 and 5.09 ns for a 10 uV input at tt, ss_cold, ss_hot and ff_hot (schematic, `signoff sim benches/blocks.toml decision` on the working copy of commit 71c37bb). The quantizer's supply current in the edges bench is 0.48 uA at tt and 2.49 uA at ff_hot.
+
+With the fix, the 400-cycle runs count no bit edge outside the window and no miss of either equation at tt, ss_cold, ss_hot and ff_hot. The worst residuals are 0.54 mV (x1) and 0.22 mV (x2), and the model minus transistors on the decoded value fell from 0.140% to 0.018% of span at tt (convert bench on the working copy of commit 71c37bb, transistors, first integrator extracted). At the conversion's settings a 10 uV decision is not reliable: the trapezoidal rule holds the StrongARM near its balance point through phase 2, and three of the hold bench's four 10 uV decisions come out wrong at every corner. Such an input is within microvolts of the quantizer's threshold, and the loop equations take the bit that the latch actually held, so the check stays valid.
+
+## Quantizer hold bench
+
+`benches/hold.sp` drives the quantizer from the real clock generator, loaded as in the modulator (`benches/clock_load.spice`, which the edges and decision benches share), through 1 kohm and 1 pF from the second integrator's output. The input moves early in phase 1, as OTA2 integrates, and takes nine decisions: +0.2 V, -0.2 V, -0.2 V, +0.2 V, +0.2 V, -10 uV, -10 uV, +10 uV and +10 uV. Every held bit then meets the reset with the next input of either sign at either size. The input starts at -0.2 V, so that the first decision is a real change from the low bit of the initial condition (the latch is open while clk is low and takes the operating point's decision before the first edge). The deck runs twice, at a 0.1 ns largest step and at the conversion's own settings (KLU, 10 ns), and `python3 -m fluxsd.post hold` counts the bit edges and the wrong decisions. At the 0.1 ns step every bit edge must come within the 10 ns after a falling clock edge. At the conversion's step a 10 uV decision comes 9 ns or more after the falling edge, because the trapezoidal rule holds the StrongARM near its balance point, so that row counts only edges between a rising clock edge and the next falling edge, the changes of the held bit, and the late decisions are printed apart (`window_misses_conversion`). The bench also prints the latest decision after a falling edge (`decision_ns`), which gives the mismatch samples an analog figure beside the counts. The 0.1 ns step counts the same upsets as the decision bench's 0.02 ns on both quantizers (0 at tt and ff_hot for the mended one, 0 at tt for the first one); the 0.02 ns step does get one more 10 uV decision wrong at ff_hot, the known offset of about 10 uV. The mismatch rows run the first five decisions only, the four 0.2 V transitions, because they make the largest step at the comparator's gates when the track switches close 1 ns before the reset.
+
+| Hold bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| commit e0b51fb's quantizer, 0.1 ns | 0 | 0 | 0 | 0 |
+| commit e0b51fb's quantizer, conversion's settings | 10 | 7 | 0 | 1 |
+| mended quantizer, 0.1 ns | 0 | 0 | 0 | 0 |
+| mended quantizer, conversion's settings | 0 | 0 | 0 | 0 |
+
+These are the rows' counts (schematic, `signoff sim signoff/fluxsd.toml hold --samples 0` with the bench as it stands, on the quantizers of commits e0b51fb and 71c37bb). The latest decision at the 0.1 ns step is 2.58, 5.53, 3.76 and 2.35 ns after the falling edge at tt, ss_cold, ss_hot and ff_hot, and 2.18 to 2.22 ns over two mismatch samples of the five-decision run at tt. A run of both steps takes 33 to 36 s of CPU, a five-decision mismatch sample about 17 s. The planted fault ties the latch's enable to vss, so the latch listens through phase 1 as before, and the conversion-step row catches it.
+
+## Loop equations in the conversion run
+
+The convert bench checks the transistor run against the model's loop, cycle by cycle. Every crossing of half the supply by `bit` must come within 10 ns after a falling edge of `clk`. Crossings before the first clock edge are left out, because they belong to the initial condition. In each whole cycle the bit is sampled at the rising edge, x1 2 ns before that edge and x2 2 ns before the next falling edge. The residuals r1 and r2 are taken against the model's update, with the bench's own block parameters and input. A cycle misses when |r1| exceeds 20 mV, a tenth of the 200 mV step of a wrong DAC1 bit, or when |r2| exceeds 25 mV, a quarter of the 100 mV step of a wrong bit at Cd2. The first rising edge ends the phase 2 that began with the record, and the next one only starts the recursion. The last rising edge has no falling edge in the record, so 398 of the 401 cycles are checked. You can read the counts as `bit_window_misses`, `loop_x1_misses` and `loop_x2_misses` in the bench's output. A correct loop counts 0 in each.
+
+The table gives the counts for the convert bench on commit e0b51fb's design with x2 saved (transistors, first integrator extracted).
+
+| Corner | Window misses | x1 misses | x2 misses | Worst r1 (mV) | Worst r2 (mV) | r2 rms of the other cycles (mV) |
+|---|---|---|---|---|---|---|
+| tt | 187 | 0 | 178 | 1.8 | 100.1 | 0.42 |
+| ss_cold | 16 | 0 | 15 | 0.3 | 100.2 | 0.10 |
+| ss_hot | 18 | 0 | 18 | 0.3 | 100.1 | 0.12 |
+| ff_hot | 175 | 0 | 167 | 1.7 | 100.1 | 0.29 |
+
+Every x2 miss is a cycle in which the quantizer's latch flips early in phase 1, so that `bit` reads the opposite of the held bit at the end of phase 1, and no other cycle shows this. The window count is higher for two reasons. It also counts crossings in the cycles that are not checked. It also counts short pulses that return to the held bit before the falling edge (four at tt and two at ff_hot), in which Cd2 still takes the right bit. In 154 of the 178 misses at tt the next decision equals the held bit, so the flip is undone 2 ns after the falling edge and counts once. At ss_hot the first integrator swings to -106 mV before the first clock edge, while the circuit leaves its initial condition, which is why the check starts at the first rising edge after a falling one.
