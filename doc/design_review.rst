@@ -513,7 +513,7 @@ The landing at commit e0b51fb was read as a designer reads a transient: its 400-
      - serious
      - The hold bench drives the quantizer from the real clock generator at its real loads, moves the input early in phase 1 and holds both states toward both signs at 0.2 V and 10 uV. The enable is the clock itself, which opens before lat falls.
      - The hold bench at every corner, first on commit e0b51fb's quantizer.
-     - On commit e0b51fb's quantizer it counts 10, 7, 0 and 1 upsets at tt, ss_cold, ss_hot and ff_hot at the conversion's settings and none at 0.1 or 0.02 ns, which is how the solver was found to be the trigger. The mended quantizer counts none at either step.
+     - On commit e0b51fb's quantizer it counts 11, 6, 0 and 1 upsets at tt, ss_cold, ss_hot and ff_hot at the conversion's settings and none at 0.1 or 0.02 ns, which is how the solver was found to be the trigger. The mended quantizer counts none at either step.
    * - 63
      - At the decision bench's 0.02 ns step a hold bench of about 16 decisions costs 5 to 6 minutes a run, and its mismatch samples and faults would add over 200 CPU-minutes to CI.
      - serious against the budget

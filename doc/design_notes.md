@@ -276,7 +276,7 @@ A 15-cycle copy of the conversion deck at tt with the quantizer's nodes saved sh
 | the same at 1 ns | 1 ns | 0 (one at the start from the initial condition) |
 | the same with Gear's rule | 10 ns | 1 |
 | hold bench, 9 decisions | 0.1 ns and 0.02 ns | 0 at every corner |
-| hold bench at the conversion's settings | 10 ns | 10 (tt), 7 (ss_cold), 0 (ss_hot), 1 (ff_hot) |
+| hold bench at the conversion's settings | 10 ns | 11 (tt), 6 (ss_cold), 0 (ss_hot), 1 (ff_hot) |
 
 So the flip is the solver's, not the circuit's: a step of several ns across the p1 and lat edges lets Newton's method settle the latched StrongARM in its other stable state. But the rows judge the conversion run, so its loop was not the model's loop. Three remedies were compared. A 1 ns largest step took 1.8 times the analysis time of the 15-cycle run (both runs sharing the machine), which would add about 25 CPU-minutes to every CI run and still leave the held bit at the mercy of the next solver setting. Gear's rule at 10 ns took 1.6 times as long and still left one flip in 15 cycles. The taken fix is in the circuit: set and reset reach the SR latch only while clk is low. The window opens at the falling clock edge, before lat falls, and shuts at the rising edge, at least 4 ns before p1 closes the track switches and lat resets the StrongARM, so nothing that the comparator does in phase 1 reaches the held bit, whether the solver or a real reset spike makes it. Two NOR gates with the clock pin take the place of the inverters in front of the latch, with their pull-up sized as the inverters', and `ready` keeps the ungated decision, which lasts until lat rises, so that DAC1's plates still open after p2 at the end of phase 2. The decision bench's margin before p2d rises is 5.41, 5.87, 8.34 and 5.09 ns for a 10 uV input at tt, ss_cold, ss_hot and ff_hot (schematic, `signoff sim benches/blocks.toml decision` on the working copy of commit 71c37bb). The quantizer's supply current in the edges bench is 0.48 uA at tt and 2.49 uA at ff_hot.
 
@@ -289,7 +289,7 @@ With the fix, the 400-cycle runs count no bit edge outside the window and no mis
 | Hold bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | commit e0b51fb's quantizer, 0.1 ns | 0 | 0 | 0 | 0 |
-| commit e0b51fb's quantizer, conversion's settings | 10 | 7 | 0 | 1 |
+| commit e0b51fb's quantizer, conversion's settings | 11 | 6 | 0 | 1 |
 | mended quantizer, 0.1 ns | 0 | 0 | 0 | 0 |
 | mended quantizer, conversion's settings | 0 | 0 | 0 | 0 |
 
