@@ -471,7 +471,7 @@ The landing at commit e0b51fb was read as a designer reads a transient: its 400-
      - critical
      - Set and reset reach the SR latch only while clk is low, a window that opens before lat falls and shuts at least 4 ns before p1 and lat rise. ``ready`` keeps the ungated decision, so DAC1's plates still open after p2.
      - ``quantizer_hold`` and ``quantizer_hold_conversion`` at every corner and over 20 samples at tt, ``bit_window`` and ``loop_x2`` in the conversion run, and the planted fault ``quantizer_latch_enable_tied_low``.
-     - No bit edge outside the window and no equation missed at any corner, in the hold bench and in the 400-cycle runs (``signoff sim`` on the working copy of commit 71c37bb). The decision margin for 10 uV is 5.09 to 8.34 ns.
+     - No bit edge outside the window and no equation missed at any corner, in the hold bench and in the 400-cycle runs (``signoff sim`` on the working copy of commit 71c37bb, and the CI run of commit 6e6f7e8). The decision margin for 10 uV is 5.09 to 8.34 ns.
    * - 56
      - No row looked at the loop's dynamics. The conversion and agreement rows are averages over 256 bits and the SNDR row is the model's, so the fault of row 55 passed three landings.
      - serious

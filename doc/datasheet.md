@@ -49,19 +49,23 @@ A word decodes as 2 data / 2^21 - 1 in fractions of full scale. The word at edge
 
 ## Results
 
-Every figure below comes from the CI run of commit 5210152 (`.ci/run` on a clean clone), unless its row names another run. Transistor figures simulate the drawn first integrator's Magic extraction with every other block from its schematic, and model figures come from the real-number model with parameters from block simulations at the same corner and sample.
+Every figure below comes from the CI run of commit 6e6f7e8 (`.ci/run` on a clean clone), unless its row names another run. Transistor figures simulate the drawn first integrator's Magic extraction with every other block from its schematic, and model figures come from the real-number model with parameters from block simulations at the same corner and sample.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | transistors, extracted | -0.140 | -0.018 | -0.049 | 0.006 |
-| Model minus transistors on that decoded value (% of span) | within 0.5 | model and transistors | 0.140 | 0.018 | 0.049 | 0.000 |
-| Settling of the largest step (about 223 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 92.5 | 105.5 | 122.0 | 64.6 |
+| DC error of the 400-cycle run at +0.25 of full scale, sinc2 over 256 bits (% of span) | within 1 | transistors, extracted | -0.018 | -0.024 | -0.037 | -0.024 |
+| Model minus transistors on that decoded value (% of span) | within 0.5 | model and transistors | 0.018 | 0.024 | 0.037 | 0.031 |
+| Bit-pin edges of that run outside the 10 ns after each falling clock edge | 0 | transistors, extracted | 0 | 0 | 0 | 0 |
+| Cycles of that run whose x1 or x2 step misses the model's equation (by 20 or 25 mV), of 398 | 0 | transistors, extracted, with block figures | 0 | 0 | 0 | 0 |
+| Worst residual of x1 and x2 against the model's equations (mV) | | transistors, extracted, with block figures | 0.33, 0.13 | 0.19, 0.21 | 0.18, 0.22 | 0.54, 0.14 |
+| Quantizer: bit held through the comparator's reset, upsets in nine decisions (0.1 ns step; conversion's step) | 0 | schematic | 0; 0 (and 0 over 20 samples) | 0; 0 | 0; 0 | 0; 0 |
+| Settling of the largest step (about 223 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 92.5 | 105.6 | 122.4 | 64.4 |
 | OTA1, OTA2 loop phase margin (deg) | 55 | schematic | 80.9, 81.5 | 81.1, 84.5 | 82.6, 81.0 | 80.3, 77.7 |
 | Common-mode loop phase margins (deg) | 55 | schematic | 91.9, 85.9 | 91.8, 87.0 | 92.5, 85.8 | 92.5, 84.5 |
-| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 6 | 6 | 6 | 5 |
-| Power (uW) | 350 at tt | transistors, extracted | 344.9 | | | |
-| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.2 | 78.7 |
-| Figure of merit, SNDR + 10 log10(10 kHz / power at tt) (dB) | | model and transistors | 154.6 | 155.3 | 153.8 | 153.3 |
+| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 6 | 6 | 7 | 5 |
+| Power (uW) | 350 at tt | transistors, extracted | 344.8 | | | |
+| SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.4 | 78.7 |
+| Figure of merit, SNDR + 10 log10(10 kHz / power at tt) (dB) | | model and transistors | 154.6 | 155.3 | 154.0 | 153.3 |
 | In-band noise, input-referred: kT/C; OTA1 white, flicker (uVrms) | | estimate | 10.6; 6.9, 7.4 | 8.8; 5.4, 6.2 | 11.5; 7.7, 8.3 | 13.0; 8.7, 8.6 |
 | Offset before trim, 20 samples (mV) | reported | model | -2.91 to 2.56 | | | |
 | Offset after trim, 20 samples (mV) | within 0.4 | model | -0.213 to 0.246 | | | |
@@ -74,7 +78,9 @@ Every figure below comes from the CI run of commit 5210152 (`.ci/run` on a clean
 | Decimator bench failures, reset test unknown outputs | 0, 0 | logic | 0, 0 | | | |
 | Decimator flow: route violations; setup, hold slack at ss_100C_1v60; at ff_n40C_1v95, 5% derate (ns) | 0; above 0 | logic, routed | 0; 176.8, 0.78; 182.6, 0.21 | | | |
 
-Every row of the specification is met at every corner. The SNDR's least margin is 0.7 dB, at ff_hot, where kT/C and OTA1 give nearly equal noise, so the 79 dB aimed at is reached at three corners and missed by 0.3 dB at ff_hot. The settling stretch row is missed at ss_hot by 2.0 ns. The power is measured at tt only, so the figure of merit uses the tt power at every corner.
+Every row of the specification is met at every corner. The SNDR's least margin is 0.7 dB, at ff_hot, where kT/C and OTA1 give nearly equal noise, so the 79 dB aimed at is reached at three corners and missed by 0.3 dB at ff_hot. The settling stretch row is missed at ss_hot by 2.4 ns. The power is measured at tt only, so the figure of merit uses the tt power at every corner.
+
+The model's SNDR speaks for the circuit because the 400-cycle transistor run follows the model's difference equations in every cycle, with the bench's own block figures, and its bit pin changes only within 10 ns after the falling clock edge, as the port table gives. The quantizer's SR latch takes a decision only while clk is low, so the bit that the second integrator's DAC takes in phase 1 is the one that DAC1 used in phase 2.
 
 The untrimmed offset spreads from -2.93 to 2.67 mV over 20 samples at each of ss_cold, ss_hot and ff_hot (offset bench, extracted first integrator), and the trim range of 31 steps (0.42 to 0.57 mV a step) covers it with ample margin at every corner.
 
@@ -112,7 +118,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 - kT/C: 4kT/Cs1 a sample, for both sides and both phases, raised by the common-mode capacitors and the trim branches that switch onto the summing nodes (Cs1 is four measured 375 fF units at the corner).
 - OTA1: its input-referred noise from `.noise` in its active-phase connection (Ci1 in feedback, Cs1 on the references, the common-mode capacitors and the second integrator's sampling load), with the bench's DC-path resistors made noiseless. Its white floor (the median from 10 to 20 MHz) is counted over the closed loop's noise bandwidth, pi/2 times the loop's unity-gain frequency, and its flicker excess is integrated over the band that the SNDR counts. Both reach the input multiplied by the capacitance that phase 1 resets over Cs1 (1.30), because every such capacitor picks up the summing-node voltage in phase 2.
 
-The model bench prints OTA1's white part (`noise_ota_white_uv`) and flicker part (`noise_ota_flicker_uv`) apart, both as in-band input-referred figures. The parts are added as powers and given to the model as one white noise of the same in-band power. OTA1 is not chopped, so nothing else is counted. The kit models no flicker noise for its high-resistance poly, so the degeneration resistors under OTA1's sinks count with their thermal noise only.
+The model bench prints OTA1's white part (`noise_ota_white_uv`) and flicker part (`noise_ota_flicker_uv`) apart, both as in-band input-referred figures. The parts are added as powers and given to the model as one white noise of the same in-band power. OTA1 is not chopped, so nothing else is counted. The kit models no flicker noise for its high-resistance poly, so the degeneration resistors under OTA1's sinks count with their thermal noise only. Their flicker noise is bounded by a sensitivity run with ngspice's resistor terms kf and af over the range of Hooge's parameter published for polysilicon (1.3e-6 to 1.5e-3): at the top of the range it adds 0.62 uVrms in band at tt and 0.66 uVrms at ff_hot, at most 0.008 dB of SNDR (`make poly-flicker` on commit e0b51fb's design, model with the noise estimated).
 
 ## Real-number model
 
