@@ -33,8 +33,9 @@ def clock_edges(time, clock, level):
     return rises, falls
 
 
-def window_misses(time, clock, bit, level, window=WINDOW):
-    """Bit changes that do not follow a falling clock edge within the window."""
+def bit_edges(time, clock, bit, level):
+    """Bit changes from the first clock edge on, each with the latest falling and rising clock edge
+    before it (minus infinity where there is none)."""
     rises, falls = clock_edges(time, clock, level)
 
     # Ignore changes before the first clock edge, which belong to the start from the
@@ -42,10 +43,17 @@ def window_misses(time, clock, bit, level, window=WINDOW):
     changes = np.sort(np.concatenate([crossings(time, bit, level, "rising"), crossings(time, bit, level, "falling")]))
     changes = changes[changes >= min(rises[0], falls[0])]
 
-    # delay from the latest falling edge
-    latest = np.searchsorted(falls, changes, side="right") - 1
-    delay = np.where(latest >= 0, changes - falls[np.maximum(latest, 0)], np.inf)
-    return int(np.count_nonzero(delay > window))
+    def latest(edges):
+        index = np.searchsorted(edges, changes, side="right") - 1
+        return np.where(index >= 0, edges[np.maximum(index, 0)], -np.inf)
+
+    return changes, latest(falls), latest(rises)
+
+
+def window_misses(time, clock, bit, level, window=WINDOW):
+    """Bit changes that do not follow a falling clock edge within the window."""
+    changes, last_fall, _ = bit_edges(time, clock, bit, level)
+    return int(np.count_nonzero(changes - last_fall > window))
 
 
 def cycle_samples(data, vdd=None, lead=LEAD):

@@ -136,22 +136,6 @@ def decisions(time, clock, bit, level, count):
     return values > level
 
 
-def bit_edges(time, clock, bit, level):
-    """Bit edges after the first clock edge, each with the latest falling clock edge before it (or nan)."""
-    rises = waves.crossings(time, clock, level, "rising")
-    falls = waves.crossings(time, clock, level, "falling")
-    if not len(rises) or not len(falls):
-        raise MeasureError("the clock does not both rise and fall through half the supply")
-    changes = np.sort(np.concatenate([waves.crossings(time, bit, level, "rising"),
-                                      waves.crossings(time, bit, level, "falling")]))
-    changes = changes[changes >= min(rises[0], falls[0])]
-    latest_fall = np.searchsorted(falls, changes, side="right") - 1
-    latest_rise = np.searchsorted(rises, changes, side="right") - 1
-    fall_time = np.where(latest_fall >= 0, falls[np.maximum(latest_fall, 0)], -np.inf)
-    rise_time = np.where(latest_rise >= 0, rises[np.maximum(latest_rise, 0)], -np.inf)
-    return changes, fall_time, rise_time
-
-
 def hold(options):
     expected = options.expect
     if not expected or set(expected) - set("PNpn"):
@@ -169,7 +153,7 @@ def hold(options):
         large = sum(1 for index in wrong if expected[index] in "PN")
 
         # edges in phase 1 change a held bit; edges late in phase 2 are slow decisions
-        changes, fall_time, rise_time = bit_edges(time, clock, bit, level)
+        changes, fall_time, rise_time = loop.bit_edges(time, clock, bit, level)
         held = int(np.count_nonzero(rise_time > fall_time))
         delay = changes - fall_time
         window = loop.window_misses(time, clock, bit, level, options.window * 1e-9)
