@@ -125,17 +125,6 @@ def start(options):
     return figures
 
 
-def decisions(time, clock, bit, level, count):
-    """The bit at each rising clock edge after the first, one for each decision."""
-    rises = waves.crossings(time, clock, level, "rising")[1:]
-    if len(rises) < count:
-        raise MeasureError(f"{len(rises)} decisions in the record, expected {count}")
-    values = waves.interp(rises[:count], time, bit)
-    if np.any(np.abs(values - level) < 0.4 * level):
-        raise MeasureError("the bit is neither high nor low at a rising clock edge")
-    return values > level
-
-
 def hold(options):
     expected = options.expect
     if not expected or set(expected) - set("PNpn"):
@@ -148,7 +137,11 @@ def hold(options):
         count = len(waves.crossings(time, clock, level, "falling"))
         if count > len(expected):
             raise MeasureError(f"{count} decisions in {data.path}, but --expect gives {len(expected)}")
-        bits = decisions(time, clock, bit, level, count)
+        # one decision at each rising edge after the first
+        _, sampled = decode.sample_bits(data, options.vdd)
+        if len(sampled) - 1 < count:
+            raise MeasureError(f"{len(sampled) - 1} decisions in {data.path}, expected {count}")
+        bits = sampled[1:count + 1] > 0
         wrong = [index for index, (sign, value) in enumerate(zip(expected, bits)) if (sign in "Pp") != value]
         large = sum(1 for index in wrong if expected[index] in "PN")
 
@@ -156,7 +149,7 @@ def hold(options):
         changes, fall_time, rise_time = loop.bit_edges(time, clock, bit, level)
         held = int(np.count_nonzero(rise_time > fall_time))
         delay = changes - fall_time
-        window = loop.window_misses(time, clock, bit, level, options.window * 1e-9)
+        window = int(np.count_nonzero(delay > options.window * 1e-9))
         decided = delay[fall_time > rise_time]
         if not len(decided):
             raise MeasureError(f"{data.path}: the bit never changes after a falling clock edge")
