@@ -81,7 +81,7 @@ The block benches were also run once, outside CI, at five crossings of the speci
 
 A machine of this kind was measured at 316 s of analysis for the first 40 cycles of the first conversion deck (default solver, 1 ns step, eight runs at once). The same deck, from commit 872ac2b, took 297.9 to 338.0 s here with eight runs at once, 315.4 s on average, so this machine is as slow as that one, and the budget of 150 CPU-minutes applies here as it stands. One such run alone, with the machine otherwise idle, took 82.3 s of analysis (84.8 s of wall time and 85.0 s of user CPU); a later machine can be scaled by that figure as well, because the eight-at-once figure depends on how many real cores a machine has.
 
-The CI run of commit 6e6f7e8 took 1299 s of wall time and 4794 s of CPU (4692 s user and 102 s system, from `/usr/bin/time` around `.ci/run`), 79.9 CPU-minutes. The 40-cycle calibration run alone took 85.5 s of analysis on the same machine that day (88.3 s of user CPU), against 82.3 s on the machine that matched the 316 s, so that run would take about 77 CPU-minutes on a machine as slow as the slower one, inside the budget. The CI run of commit 5e4282a, after the bit-edge timing was shared between the loop check and the hold bench, printed the same figures in 1240 s of wall time and 4557 s of CPU (76.0 CPU-minutes). The earlier runs of commits 5210152 and a1d743e took 67.0 and 63.6 CPU-minutes; the new hold bench with its 20 mismatch samples and its planted fault accounts for most of the difference. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. The times below are ngspice's analysis times from the run folders of the CI run of commit 6e6f7e8.
+The CI run of commit 6e6f7e8 took 1299 s of wall time and 4794 s of CPU (4692 s user and 102 s system, from `/usr/bin/time` around `.ci/run`), 79.9 CPU-minutes. The 40-cycle calibration run alone took 85.5 s of analysis on the same machine that day (88.3 s of user CPU), against 82.3 s on the machine that matched the 316 s, so that run would take about 77 CPU-minutes on a machine as slow as the slower one, inside the budget. The CI run of commit 5e4282a, after the bit-edge timing was shared between the loop check and the hold bench, printed the same figures in 1240 s of wall time and 4557 s of CPU (76.0 CPU-minutes), and so did that of commit 38c1a25, after the hold bench's post took its decisions from the shared bit sampler, in 1282 s and 4720 s (78.7 CPU-minutes). The earlier runs of commits 5210152 and a1d743e took 67.0 and 63.6 CPU-minutes; the new hold bench with its 20 mismatch samples and its planted fault accounts for most of the difference. signoff runs four simulations at a time, because the runs slow each other down and the budget is CPU. The times below are ngspice's analysis times from the run folders of the CI run of commit 6e6f7e8.
 
 | Bench | Runs | Time (s) | Mean a run (s) |
 |---|---|---|---|

@@ -280,7 +280,7 @@ A 15-cycle copy of the conversion deck at tt with the quantizer's nodes saved sh
 
 So the flip is the solver's, not the circuit's: a step of several ns across the p1 and lat edges lets Newton's method settle the latched StrongARM in its other stable state. But the rows judge the conversion run, so its loop was not the model's loop. Three remedies were compared. A 1 ns largest step took 1.8 times the analysis time of the 15-cycle run (both runs sharing the machine), which would add about 25 CPU-minutes to every CI run and still leave the held bit at the mercy of the next solver setting. Gear's rule at 10 ns took 1.6 times as long and still left one flip in 15 cycles. The taken fix is in the circuit: set and reset reach the SR latch only while clk is low. The window opens at the falling clock edge, before lat falls, and shuts at the rising edge, at least 4 ns before p1 closes the track switches and lat resets the StrongARM, so nothing that the comparator does in phase 1 reaches the held bit, whether the solver or a real reset spike makes it. Two NOR gates with the clock pin take the place of the inverters in front of the latch, with their pull-up sized as the inverters', and `ready` keeps the ungated decision, which lasts until lat rises, so that DAC1's plates still open after p2 at the end of phase 2. The decision bench's margin before p2d rises is 5.41, 5.87, 8.34 and 5.09 ns for a 10 uV input at tt, ss_cold, ss_hot and ff_hot (schematic, `signoff sim benches/blocks.toml decision` on the working copy of commit 71c37bb). The quantizer's supply current in the edges bench is 0.48 uA at tt and 2.49 uA at ff_hot.
 
-With the fix, the 400-cycle runs count no bit edge outside the window and no miss of either equation at tt, ss_cold, ss_hot and ff_hot. The worst residuals are 0.54 mV (x1) and 0.22 mV (x2), and the model minus transistors on the decoded value fell from 0.140% to 0.018% of span at tt (convert bench on the working copy of commit 71c37bb, transistors, first integrator extracted). At the conversion's settings a 10 uV decision is not reliable: the trapezoidal rule holds the StrongARM near its balance point through phase 2, and three of the hold bench's four 10 uV decisions come out wrong at every corner. Such an input is within microvolts of the quantizer's threshold, and the loop equations take the bit that the latch actually held, so the check stays valid.
+A 15-cycle copy of the conversion deck at tt with the mended quantizer's nodes saved shows the gate's outputs falling within 0.34 ns of the rising clock edge and staying below 5 mV through phase 1, while the StrongARM holds its decision until lat rises and then resets, the latch's output steady through every phase 1 and Cd2's gates following it (working copy of commit 38c1a25). With the fix, the 400-cycle runs count no bit edge outside the window and no miss of either equation at tt, ss_cold, ss_hot and ff_hot. The worst residuals are 0.54 mV (x1) and 0.22 mV (x2), and the model minus transistors on the decoded value fell from 0.140% to 0.018% of span at tt (convert bench on the working copy of commit 71c37bb, transistors, first integrator extracted). At the conversion's settings a 10 uV decision is not reliable: the trapezoidal rule holds the StrongARM near its balance point through phase 2, and three of the hold bench's four 10 uV decisions come out wrong at every corner. Such an input is within microvolts of the quantizer's threshold, and the loop equations take the bit that the latch actually held, so the check stays valid.
 
 ## Quantizer hold bench
 
