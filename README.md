@@ -52,8 +52,8 @@ The first integrator is drawn (`layout/integrator1.py`, 264.70 by 204.06 um, 54,
 | OTA2 loop phase margin (deg) | 55 | schematic | 81.5 | 84.5 | 81.0 | 77.7 |
 | OTA1 common-mode loop phase margin (deg) | 55 | schematic | 91.9 | 91.8 | 92.5 | 92.5 |
 | OTA2 common-mode loop phase margin (deg) | 55 | schematic | 85.9 | 87.0 | 85.8 | 84.5 |
-| Start-up, cycles until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 6 | 6 | 7 | 5 |
-| Start-up, cycles until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 15 | 14 | 16 | 14 |
+| Start-up, cycles from the end of a 2 us supply ramp with the clock running until both output common modes are within 25 mV of vcmo | 20 | extracted first integrator | 6 | 6 | 7 | 5 |
+| Start-up, cycles from the end of a 2 us supply ramp with the clock running until the summing nodes are within 25 mV of vcm | 20, own row | extracted first integrator | 15 | 14 | 16 | 14 |
 | Second integrator's recovery from both outputs at the supply, cycles | 20, own row | transistors | 10 | 12 (13 over 20 samples) | 9 | 6 |
 | Modulator power (uW) | 350 at tt | extracted first integrator | 344.8 | | | |
 | SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.4 | 78.7 |

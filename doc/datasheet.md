@@ -62,7 +62,7 @@ Every figure below comes from the CI run of commit 6e6f7e8 (`.ci/run` on a clean
 | Settling of the largest step (about 223 mV) to 0.1% (ns) | 150 (120 stretch) | transistors, extracted | 92.5 | 105.6 | 122.4 | 64.4 |
 | OTA1, OTA2 loop phase margin (deg) | 55 | schematic | 80.9, 81.5 | 81.1, 84.5 | 82.6, 81.0 | 80.3, 77.7 |
 | Common-mode loop phase margins (deg) | 55 | schematic | 91.9, 85.9 | 91.8, 87.0 | 92.5, 85.8 | 92.5, 84.5 |
-| Start-up, output common modes ready (cycles) | 20 | transistors, extracted | 6 | 6 | 7 | 5 |
+| Start-up, output common modes ready, from the end of a 2 us supply ramp with the clock running (cycles) | 20 | transistors, extracted | 6 | 6 | 7 | 5 |
 | Power (uW) | 350 at tt | transistors, extracted | 344.8 | | | |
 | SNDR, -6 dBFS 1 kHz tone, 10 kHz band (dB) | 78 (84 stretch) | model, noise estimated | 80.0 | 80.7 | 79.4 | 78.7 |
 | Figure of merit, SNDR + 10 log10(10 kHz / power at tt) (dB) | | model and transistors | 154.6 | 155.3 | 154.0 | 153.3 |
